@@ -1,0 +1,47 @@
+* ----------------------------------------------------------------------------
+* noise.spice   high-gain noise figure of the LNA
+* ----------------------------------------------------------------------------
+
+.include spice/lna.spice
+.include benches/package.spice
+.include benches/mixer_load.spice
+.include benches/bias_nodeset.spice
+.options num_threads=1
+
+* The source resistor is noiseless: the measurement adds the 290 K source
+* term itself, because an instance temp= here gives 317 K.
+vsupply  vpin     0        {vdd}
+xpkg     vpin     vdd      package
+vgsel    gsel_in  0        {vdd}
+rgsel    gsel_in  gsel     50
+vrf      rf_in    0        dc 0 ac 1
+rsource  rf_in    rfin     50  noisy=0
+xlna     rfin     gsel     outp  outn  vdd  0  lna
+xload    outp     outn     0     mixer_load
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+let idd_design = 6.1e-3
+
+op
+let idd = -i(vsupply)
+let idd_ma = idd*1e3
+echo "idd_op_hg_ma = $&idd_ma"
+
+* band, for the figure
+noise v(outp,outn) vrf lin 168 2.40e9 2.4835e9
+if idd < idd_design/2
+  echo "operating point under half the design current: no noise written"
+else
+  setplot noise1
+  wrdata noise_hg.txt inoise_spectrum
+end
+
+* per-device contributions at 2.44 GHz, in a 1 MHz band
+noise v(outp,outn) vrf lin 2 2.4395e9 2.4405e9 1
+setplot noise4
+wrdata noise_devices.txt all
+.endc
+.end

@@ -1,0 +1,61 @@
+* ----------------------------------------------------------------------------
+* stability.spice   mu-factor of the LNA from 0.1 to 10 GHz
+* ----------------------------------------------------------------------------
+
+.include spice/lna.spice
+.include benches/package.spice
+.include benches/bias_nodeset.spice
+.options num_threads=1
+
+* Port 2 alone terminates the secondary. The mixer load stays out: inside the
+* two-port it would hide a negative output conductance of the amplifier.
+* The 1 Gohm resistor only gives the floating secondary a DC path.
+vsupply  vpin     0        {vdd}
+xpkg     vpin     vdd      package
+vgsel    gsel_in  0        {vdd}
+rgsel    gsel_in  gsel     50
+vport1   rfin     0        dc 0 ac 1 portnum 1 z0 50
+xlna     rfin     gsel     outp  outn  vdd  0  lna
+vport2   outp     outn     dc 0 ac 1 portnum 2 z0 100
+rfloat   outn     0        1g
+
+.control
+set num_threads=1
+let idd_design = 6.1e-3
+
+* ---- high gain ---------------------------------------------------------------
+
+op
+let idd_hg = -i(vsupply)
+sp dec 100 0.1e9 10e9
+let delta = s_1_1*s_2_2 - s_1_2*s_2_1
+let mu    = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
+let mu_hg = vecmin(mu)
+
+* ---- low gain ----------------------------------------------------------------
+
+alter vgsel dc = 0
+op
+let idd_lg = -i(vsupply)
+sp dec 100 0.1e9 10e9
+let delta = s_1_1*s_2_2 - s_1_2*s_2_1
+let mu    = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
+let mu_lg = vecmin(mu)
+
+* ---- figures -----------------------------------------------------------------
+
+let idd_hg_ma = op1.idd_hg*1e3
+let idd_lg_ma = op2.idd_lg*1e3
+echo "idd_op_hg_ma = $&idd_hg_ma"
+echo "idd_op_lg_ma = $&idd_lg_ma"
+
+* An unbiased LNA is a passive network whose mu is above 1, so an operating
+* point that did not start gives no figures at all.
+if (op1.idd_hg < idd_design/2) | (op2.idd_lg < idd_design/2)
+  echo "operating point under half the design current: no figures printed"
+else
+  echo "mu_hg_min = $&sp1.mu_hg"
+  echo "mu_lg_min = $&mu_lg"
+end
+.endc
+.end

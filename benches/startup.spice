@@ -1,0 +1,40 @@
+* ----------------------------------------------------------------------------
+* startup.spice   bias start-up on a supply ramp, both ranges
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* devices under test
+* ----------------------------------------------------------------------------
+
+.include spice/lna.spice
+.include benches/package.spice
+.include benches/mixer_load.spice
+.options num_threads=1
+
+* one copy in each range, so that one transient serves both
+vsupply_hg  vpin_hg  0        pwl(0 0 {ramp_us*1u} {vdd})
+xpkg_hg     vpin_hg  vdd_hg   package
+rgsel_hg    vpin_hg  gsel_hg  50
+xlna_hg     rfin_hg  gsel_hg  outp_hg  outn_hg  vdd_hg  0  lna
+rsource_hg  rfin_hg  0        50
+xload_hg    outp_hg  outn_hg  0        mixer_load
+
+vsupply_lg  vpin_lg  0        pwl(0 0 {ramp_us*1u} {vdd})
+xpkg_lg     vpin_lg  vdd_lg   package
+rgsel_lg    gsel_lg  0        50
+xlna_lg     rfin_lg  gsel_lg  outp_lg  outn_lg  vdd_lg  0  lna
+rsource_lg  rfin_lg  0        50
+xload_lg    outp_lg  outn_lg  0        mixer_load
+
+.tran 2n {(ramp_us + 6)*1u}
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save BIAS_SAVES
+run
+wrdata startup_hg.txt BIAS_HG
+wrdata startup_lg.txt BIAS_LG
+.endc
+.end

@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# transformer.py   transformer gain into the tuned load against G_Tmax
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from balun import BalunError, extract
+from lnameas.wrdata import MeasureError, read_table
+
+FREQ      = 2.44e9
+ROOT      = Path(__file__).resolve().parent.parent
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---- set-up --------------------------------------------------------------------
+
+def environment():
+    paths = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        value = os.environ.get(name)
+        if not value:
+            raise BenchError(f"{name} is not set")
+        paths[name] = Path(value).resolve()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not paths[name].is_file():
+            raise BenchError(f"{name} names no file: {paths[name]}")
+    paths["SIGNOFF_DIR"].mkdir(parents=True, exist_ok=True)
+    load = ROOT / "benches" / "mixer_load.spice"
+    if not load.is_file():
+        raise BenchError(f"no mixer load at {load}")
+    paths["LOAD"] = load
+    return paths
+
+
+def simulate(workdir, name, deck):
+    """Run one deck in ngspice and read the table that it writes as NAME.txt."""
+    deck_path = workdir / f"{name}.spice"
+    table_path = workdir / f"{name}.txt"
+    log_path = workdir / f"{name}.log"
+    deck_path.write_text(deck)
+    table_path.unlink(missing_ok=True)
+
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
+                                stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    errors = [line.strip() for line in log_path.read_text(errors="replace").splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit code {result.returncode}"
+        raise BenchError(f"ngspice failed on {deck_path}: {detail} (log in {log_path})")
+    if not table_path.is_file():
+        raise BenchError(f"ngspice wrote no {table_path} (log in {log_path})")
+    return read_table(str(table_path), min_rows=1)
+
+
+def complex_at(table, name):
+    return complex(table.column(f"{name}_re")[0], table.column(f"{name}_im")[0])
+
+
+# ---- Z-parameters of xfmr ----------------------------------------------------------
+
+def z_parameters(paths):
+    deck = f"""* xfmr Z-parameters by current injection at each port
+.include {paths['SIGNOFF_HEADER']}
+.include {paths['SIGNOFF_NETLIST']}
+.options num_threads=1
+
+* port 1 driven
+iport1  0  p1a  dc 0 ac 1
+xport1  p1a  0  s1a  0  xfmr
+
+* port 2 driven
+iport2  0  s1b  dc 0 ac 1
+xport2  p1b  0  s1b  0  xfmr
+
+.control
+set wr_vecnames
+set wr_singlescale
+save p1a s1a p1b s1b
+ac lin 1 {FREQ:.6e} {FREQ:.6e}
+let z11_re = real(v(p1a))
+let z11_im = imag(v(p1a))
+let z21_re = real(v(s1a))
+let z21_im = imag(v(s1a))
+let z12_re = real(v(p1b))
+let z12_im = imag(v(p1b))
+let z22_re = real(v(s1b))
+let z22_im = imag(v(s1b))
+wrdata zparams.txt z11_re z11_im z12_re z12_im z21_re z21_im z22_re z22_im
+.endc
+.end
+"""
+    table = simulate(paths["SIGNOFF_DIR"], "zparams", deck)
+    return [[complex_at(table, "z11"), complex_at(table, "z12")],
+            [complex_at(table, "z21"), complex_at(table, "z22")]]
+
+
+# ---- transducer gain with the conjugate source ---------------------------------------
+
+def transducer_gain(paths, source):
+    if source.real <= 0 or source.imag >= 0:
+        raise BenchError(f"source impedance {source:.4g} ohm is not a resistor with a capacitor")
+    capacitance = -1 / (2 * math.pi * FREQ * source.imag)
+    deck = f"""* xfmr transducer gain into lna_tune and the mixer load
+.include {paths['SIGNOFF_HEADER']}
+.include {paths['SIGNOFF_NETLIST']}
+.include {paths['LOAD']}
+.options num_threads=1
+
+* conjugate source of the primary, P2 grounded
+vsource  emf     0       dc 0 ac 1
+rsource  emf     series  {source.real:.9g}
+csource  series  p1      {capacitance:.9g}
+xxfmr    p1      0       outp   outn  xfmr
+xtune    outp    outn    lna_tune
+
+* the load's own current, through 0 V ammeters
+vloadp   outp    loadp   0
+vloadn   outn    loadn   0
+xload    loadp   loadn   0      mixer_load
+
+.control
+set wr_vecnames
+set wr_singlescale
+save loadp loadn vloadp#branch vloadn#branch
+ac lin 1 {FREQ:.6e} {FREQ:.6e}
+let vp_re = real(v(loadp))
+let vp_im = imag(v(loadp))
+let vn_re = real(v(loadn))
+let vn_im = imag(v(loadn))
+let ip_re = real(i(vloadp))
+let ip_im = imag(i(vloadp))
+let in_re = real(i(vloadn))
+let in_im = imag(i(vloadn))
+wrdata gt.txt vp_re vp_im vn_re vn_im ip_re ip_im in_re in_im
+.endc
+.end
+"""
+    table = simulate(paths["SIGNOFF_DIR"], "gt", deck)
+    power = 0.0
+    for side in ("p", "n"):
+        voltage = complex_at(table, f"v{side}")
+        current = complex_at(table, f"i{side}")
+        power += 0.5 * (voltage * current.conjugate()).real
+    available = 1.0 / (8 * source.real)
+    if not power > 0:
+        raise BenchError(f"load power {power:.4g} W is not positive")
+    return power / available
+
+
+def main():
+    paths = environment()
+    (paths["SIGNOFF_DIR"] / ".spiceinit").write_text(SPICEINIT)
+
+    transformer = extract(z_parameters(paths), FREQ)
+    gain = transducer_gain(paths, transformer.source_impedance)
+
+    figures = {
+        "gt_error_db": 10 * math.log10(gain) - 10 * math.log10(transformer.gt_max),
+        "gt_db":       10 * math.log10(gain),
+        "gtmax_db":    10 * math.log10(transformer.gt_max),
+        "ctopt_ff":    transformer.ct_opt * 1e15,
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not a number ({value})")
+    for name, value in figures.items():
+        print(f"{name} = {round(value, 4) + 0.0:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, BalunError, MeasureError, OSError) as error:
+        print(f"transformer: error: {error}", file=sys.stderr)
+        sys.exit(1)

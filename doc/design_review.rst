@@ -1,0 +1,127 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   findings of the plan's design review and their cover
+.. ---------------------------------------------------------------------------
+
+=============================
+LNA design review: findings
+=============================
+
+1. Scope
+========
+
+The plan was reviewed by reading and hand calculation, before any circuit was
+simulated, and again in a second reading of the plan. Each finding below was
+worked as a concrete failing case. The table gives the case, its severity, the
+fix taken in the design or the reason for none, and the test or sign-off row
+that covers it. Rows are named as in ``signoff/lna.toml`` and its limits.
+
+2. Findings
+===========
+
+The findings of the first review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Start-up timed from the end of the ramp reads negative on a slow ramp,
+       and a dead bias that settles into leakage reads near zero.
+     - blocker
+     - The figure is max(0, t_settled - t_1.62), with t_1.62 from the ramp.
+       A bias whose branch current ends under half its design value reads the
+       whole window after t_1.62.
+     - pytest of ``lnameas.startup``; row ``startup`` at five corners and both
+       ramps; fault ``no_startup`` must fail ``startup``.
+   * - 2
+     - An instance temp= on the source resistor gives 317 K, so NF from
+       inoise against 4 k T0 Rs reads 0.23 dB high.
+     - serious
+     - The source resistor is noiseless (noisy=0) and the measurement adds the
+       290 K term: F = 1 + v_n,in^2 / (4 k 290 Rs).
+     - Known-answer tests of ``lnameas.noise`` (thru 0.00 dB, 3 dB pad 3.08 dB
+       at 27 C and 3.61 dB at 105 C); row ``nf_hg``.
+   * - 3
+     - The drain tuning capacitance was in no cell, so the tank peaks near
+       5 GHz and the slow hot gain falls under 8 dB.
+     - serious
+     - C_d (cap_mim_m3_1 from DRN to VDD) in ``lna_stage``, sized from C_p
+       less the drain's own capacitance.
+     - Row ``peak_hg`` (``ac.peak_hg_ghz`` inside the band); rows
+       ``gain_hg`` and ``function`` at every corner.
+   * - 4
+     - The dump current and the primary share the die VDD. With 20 pF against
+       the 1 nH package the step grows to 10.9 dB, and the package resonance
+       has a Q of 35.
+     - serious
+     - ``lna_decap`` holds 100 pF or more, part of it damped, between the
+       primary's return and the dump drains. The finger split is set from
+       simulation.
+     - Rows ``gain_step`` at every corner and ``gain_step_mismatch`` on 30
+       seeds; rows ``mu_hg`` and ``mu_lg``.
+   * - 5
+     - Tying VSTEER to VCAS on a range change shares charge and pulls VCAS
+       under the cascode's threshold for about 220 ns.
+     - serious
+     - VSTEER comes from a replica leg of its own in ``lna_steer``, fed by
+       IREF. VCAS is never switched.
+     - Function bench: least VCAS and settling time after each GSEL edge,
+       low gain read only after the stated settling time.
+   * - 6
+     - A small-signal deck whose operating point falls into the beta
+       multiplier's zero-current state simulates a passive network, whose mu
+       is above 1.
+     - minor
+     - Every small-signal deck sets nodes of the bias, prints its operating
+       supply current, and prints no figure under half the design current.
+     - Fault ``no_startup_mu`` must fail ``mu_hg``.
+   * - 7
+     - The mixer load's noise term is 4 abs(Z_o/(Z_o + R_L))^2 / G_T, not
+       0.06, and hot passives add a factor 1.3.
+     - minor
+     - Budget corrected. The noise figure includes the load's resistors.
+     - Row ``nf_hg`` at every corner, with the per-device summary of the
+       noise bench.
+
+The second reading of the plan gave the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - Only the five leaves would be drawn and checked. Routing in the
+       assembled core that swaps VCAS and VSTEER, or shorts two leaves, would
+       pass every row, because the benches join the leaves through the
+       hand-written ``lna_core``.
+     - serious
+     - ``lna_core`` is to be drawn as one cell with DRC and LVS on the
+       assembled layout, and its extracted netlist replaces the estimated
+       wiring in the benches.
+     - Not built yet: listed in ``signoff/pending`` under the core layout.
+   * - 9
+     - Start-up timed on the beta multiplier's current alone misses a bias
+       voltage whose bypass charges slowly (80 pF from 20 uA is 4.4 us).
+     - serious
+     - The figure is the latest settling among the branch current, VBN (the
+       input device's gate bias), VCAS and, in low gain, VSTEER, in both
+       ranges.
+     - pytest case of ``lnameas.startup`` where a late VCAS wins; row
+       ``startup`` in both ranges.
+   * - 10
+     - With the mixer load inside the two-port, a negative output conductance
+       of the amplifier is hidden and mu reads above 1.
+     - serious
+     - The stability bench leaves the mixer load out. Port 2 alone terminates
+       OUTP and OUTN.
+     - Rows ``mu_hg`` and ``mu_lg``.

@@ -1,0 +1,10 @@
+# ----------------------------------------------------------------------------
+# xschemrc   xschem set-up for the LNA leaf cells
+# ----------------------------------------------------------------------------
+
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+
+# leaves are netlisted as subcircuits
+set top_is_subckt 1
+set undo_type memory
