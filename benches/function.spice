@@ -8,10 +8,10 @@
 .options num_threads=1
 
 * -40 dBm available from 50 ohm is 6.325 mV of source EMF.
-* GSEL falls at 2.8 us (low gain) and rises at 3.5 us (high gain).
+* GSEL falls at 2.9 us (low gain) and rises at 3.5 us (high gain).
 vsupply  vpin     0        pwl(0 0 1u {vdd})
 xpkg     vpin     vdd      package
-vgsel    gsel_in  0        pwl(0 0 1u {vdd} 2.8u {vdd} 2.8001u 0 3.5u 0 3.5001u {vdd})
+vgsel    gsel_in  0        pwl(0 0 1u {vdd} 2.9u {vdd} 2.9001u 0 3.5u 0 3.5001u {vdd})
 rgsel    gsel_in  gsel     50
 vrf      rf_in    0        dc 0 sin(0 6.325m 2.44g)
 rsource  rf_in    rfin     50
@@ -20,7 +20,7 @@ vloadp   outp     loadp    0
 vloadn   outn     loadn    0
 xload    loadp    loadn    0     mixer_load
 
-.tran 5p 3.9u 2.4u 5p
+.tran 8p 3.8u 2.5u 8p
 
 .control
 set num_threads=1

@@ -10,9 +10,9 @@
 
 * The source resistor is noiseless: the measurement adds the 290 K source
 * term itself, because an instance temp= here gives 317 K.
-vsupply  vpin     0        {vdd}
+vsupply  vpin     0        dc {vdd} pwl(0 0 1u {vdd})
 xpkg     vpin     vdd      package
-vgsel    gsel_in  0        {vdd}
+vgsel    gsel_in  0        dc {vdd} pwl(0 0 1u {vdd})
 rgsel    gsel_in  gsel     50
 vrf      rf_in    0        dc 0 ac 1
 rsource  rf_in    rfin     50  noisy=0
@@ -25,6 +25,16 @@ set wr_vecnames
 set wr_singlescale
 let idd_design = 6.1e-3
 
+* ---- start-up from a supply ramp ----------------------------------------------
+
+* The operating point below is only trusted where the same circuit also
+* starts on a 1 us supply ramp, because an operating point can find a
+* running bias that power-up never reaches.
+tran 5n 4u
+meas tran idd_ramp avg i(vsupply) from=3.5u to=4u
+let ramp_ma = -idd_ramp*1e3
+echo "idd_ramp_ma = $&ramp_ma"
+
 op
 let idd = -i(vsupply)
 let idd_ma = idd*1e3
@@ -32,7 +42,7 @@ echo "idd_op_hg_ma = $&idd_ma"
 
 * band, for the figure
 noise v(outp,outn) vrf lin 168 2.40e9 2.4835e9
-if idd < idd_design/2
+if (op1.idd < idd_design/2) | (tran1.ramp_ma < idd_design*1e3/2)
   echo "operating point under half the design current: no noise written"
 else
   setplot noise1

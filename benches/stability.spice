@@ -10,9 +10,9 @@
 * Port 2 alone terminates the secondary. The mixer load stays out: inside the
 * two-port it would hide a negative output conductance of the amplifier.
 * The 1 Gohm resistor only gives the floating secondary a DC path.
-vsupply  vpin     0        {vdd}
+vsupply  vpin     0        dc {vdd} pwl(0 0 1u {vdd})
 xpkg     vpin     vdd      package
-vgsel    gsel_in  0        {vdd}
+vgsel    gsel_in  0        dc {vdd} pwl(0 0 1u {vdd})
 rgsel    gsel_in  gsel     50
 vport1   rfin     0        dc 0 ac 1 portnum 1 z0 50
 xlna     rfin     gsel     outp  outn  vdd  0  lna
@@ -22,6 +22,16 @@ rfloat   outn     0        1g
 .control
 set num_threads=1
 let idd_design = 6.1e-3
+
+* ---- start-up from a supply ramp ----------------------------------------------
+
+* The operating point below is only trusted where the same circuit also
+* starts on a 1 us supply ramp, because an operating point can find a
+* running bias that power-up never reaches.
+tran 5n 4u
+meas tran idd_ramp avg i(vsupply) from=3.5u to=4u
+let ramp_ma = -idd_ramp*1e3
+echo "idd_ramp_ma = $&ramp_ma"
 
 * ---- high gain ---------------------------------------------------------------
 
@@ -51,7 +61,7 @@ echo "idd_op_lg_ma = $&idd_lg_ma"
 
 * An unbiased LNA is a passive network whose mu is above 1, so an operating
 * point that did not start gives no figures at all.
-if (op1.idd_hg < idd_design/2) | (op2.idd_lg < idd_design/2)
+if (op1.idd_hg < idd_design/2) | (op2.idd_lg < idd_design/2) | (tran1.ramp_ma < idd_design*1e3/2)
   echo "operating point under half the design current: no figures printed"
 else
   echo "mu_hg_min = $&sp1.mu_hg"

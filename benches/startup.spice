@@ -11,7 +11,9 @@
 .include benches/mixer_load.spice
 .options num_threads=1
 
-* one copy in each range, so that one transient serves both
+* One copy in each range, so that one transient serves both. The branch
+* current of the beta multiplier is read as the voltage across its resistor
+* (ksource, 85 mV at the typical corner).
 vsupply_hg  vpin_hg  0        pwl(0 0 {ramp_us*1u} {vdd})
 xpkg_hg     vpin_hg  vdd_hg   package
 rgsel_hg    vpin_hg  gsel_hg  50
@@ -32,9 +34,11 @@ xload_lg    outp_lg  outn_lg  0        mixer_load
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save BIAS_SAVES
+save xlna_hg.xcore.xbias.ksource xlna_hg.xcore.xstage.gate xlna_hg.xcore.vbn xlna_hg.xcore.vcas
++    xlna_lg.xcore.xbias.ksource xlna_lg.xcore.xstage.gate xlna_lg.xcore.vbn xlna_lg.xcore.vcas
++    xlna_lg.xcore.vsteer
 run
-wrdata startup_hg.txt BIAS_HG
-wrdata startup_lg.txt BIAS_LG
+wrdata startup_hg.txt xlna_hg.xcore.xbias.ksource xlna_hg.xcore.xstage.gate xlna_hg.xcore.vbn xlna_hg.xcore.vcas
+wrdata startup_lg.txt xlna_lg.xcore.xbias.ksource xlna_lg.xcore.xstage.gate xlna_lg.xcore.vbn xlna_lg.xcore.vcas xlna_lg.xcore.vsteer
 .endc
 .end

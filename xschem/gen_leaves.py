@@ -15,13 +15,13 @@ NFET_AREAS = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/n
 # ---- design values ---------------------------------------------------------
 
 LOAD_FINGERS   = 6
-DUMP_FINGERS   = 14
+DUMP_FINGERS   = 16
 UNIT_WIDTH     = 30
 UNIT_FINGERS   = 6
-DRAIN_CAP_SIDE = 10.5
+DRAIN_CAP_SIDE = 9.5
 BIAS_RES_L     = 20
 
-GATE_COIL      = ("10.8n", "11.04")
+GATE_COIL      = ("10.3n", "10.53")
 DEGEN_COIL     = ("0.45n", "0.69")
 
 BARE_CAPS      = 6
@@ -99,9 +99,9 @@ def lna_stage():
     sheet.text("64 x 5 um fingers, 5.5 mA at VGS 0.83 V, gm 66 mS", 450, 310)
 
     sheet.text("Cascode fingers", 1100, -200, 0.3)
-    sheet.text("unit of 6 x 5 um keeps CASC near 0.41 V with VCAS at 1.30 V", 1100, -150)
-    sheet.text("6 load and 14 dump fingers give a 9.9 dB step at 2.44 GHz, the extra dump finger "
-               "makes up for the higher current density of the load fingers in high gain", 1100, -120)
+    sheet.text("unit of 6 x 5 um keeps CASC near 0.52 V with VCAS at 1.43 V", 1100, -150)
+    sheet.text("6 load and 16 dump fingers give a 10.2 dB step at 2.44 GHz, the two extra dump fingers "
+               "make up for the higher current density of the load fingers in high gain", 1100, -120)
     for index in range(LOAD_FINGERS):
         sheet.nfet(f"ML{index + 1}", 1100 + 200 * index, 0, "DRN", "VCAS", "CASC", "VSS",
                    UNIT_WIDTH, 0.15, UNIT_FINGERS)
@@ -111,7 +111,7 @@ def lna_stage():
 
     sheet.text("Drain tuning", 300, 520, 0.3)
     sheet.mim("CD", 360, 640, "DRN", "VDD", DRAIN_CAP_SIDE)
-    sheet.text("227 fF, high-gain peak at 2.45 GHz before drain wiring", 430, 630)
+    sheet.text("186 fF, with the drain wiring it puts the high-gain peak at 2.45 GHz", 430, 630)
     return sheet
 
 
@@ -157,7 +157,7 @@ def lna_decap():
 def main(folder):
     lna_stage().write(os.path.join(folder, "lna_stage.sch"))
     coil("coil_gate", "gate coil, lumped", GATE_COIL,
-         "10.8 nH with L_s tunes the input to 2.44 GHz",
+         "10.3 nH with L_s and the input wiring tunes the input to 2.44 GHz",
          "11.04 ohm, Q of 15 at 2.44 GHz").write(os.path.join(folder, "coil_gate.sch"))
     coil("coil_degen", "degeneration coil, lumped", DEGEN_COIL,
          "0.45 nH sets the 50 ohm input resistance",

@@ -37,8 +37,8 @@ C {devices/lab_pin.sym} 380 350 0 1 {name=l10 lab=SRC}
 C {devices/lab_pin.sym} 380 320 0 1 {name=l11 lab=VSS}
 T {64 x 5 um fingers, 5.5 mA at VGS 0.83 V, gm 66 mS} 450 310 0 0 0.2 0.2 {}
 T {Cascode fingers} 1100 -200 0 0 0.3 0.3 {}
-T {unit of 6 x 5 um keeps CASC near 0.41 V with VCAS at 1.30 V} 1100 -150 0 0 0.2 0.2 {}
-T {6 load and 14 dump fingers give a 9.9 dB step at 2.44 GHz, the extra dump finger makes up for the higher current density of the load fingers in high gain} 1100 -120 0 0 0.2 0.2 {}
+T {unit of 6 x 5 um keeps CASC near 0.52 V with VCAS at 1.43 V} 1100 -150 0 0 0.2 0.2 {}
+T {6 load and 16 dump fingers give a 10.2 dB step at 2.44 GHz, the two extra dump fingers make up for the higher current density of the load fingers in high gain} 1100 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=ML1 W=30 L=0.15 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -199,8 +199,24 @@ C {devices/lab_pin.sym} 2320 330 0 1 {name=l88 lab=VDD}
 C {devices/lab_pin.sym} 2280 360 0 0 {name=l89 lab=VSTEER}
 C {devices/lab_pin.sym} 2320 390 0 1 {name=l90 lab=CASC}
 C {devices/lab_pin.sym} 2320 360 0 1 {name=l91 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 520 0 0 {name=MD15 W=30 L=0.15 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 490 0 1 {name=l92 lab=VDD}
+C {devices/lab_pin.sym} 1080 520 0 0 {name=l93 lab=VSTEER}
+C {devices/lab_pin.sym} 1120 550 0 1 {name=l94 lab=CASC}
+C {devices/lab_pin.sym} 1120 520 0 1 {name=l95 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 520 0 0 {name=MD16 W=30 L=0.15 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 490 0 1 {name=l96 lab=VDD}
+C {devices/lab_pin.sym} 1280 520 0 0 {name=l97 lab=VSTEER}
+C {devices/lab_pin.sym} 1320 550 0 1 {name=l98 lab=CASC}
+C {devices/lab_pin.sym} 1320 520 0 1 {name=l99 lab=VSS}
 T {Drain tuning} 300 520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 640 0 0 {name=CD W=10.5 L=10.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 360 610 0 1 {name=l92 lab=DRN}
-C {devices/lab_pin.sym} 360 670 0 1 {name=l93 lab=VDD}
-T {227 fF, high-gain peak at 2.45 GHz before drain wiring} 430 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 640 0 0 {name=CD W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 360 610 0 1 {name=l100 lab=DRN}
+C {devices/lab_pin.sym} 360 670 0 1 {name=l101 lab=VDD}
+T {186 fF, with the drain wiring it puts the high-gain peak at 2.45 GHz} 430 630 0 0 0.2 0.2 {}
