@@ -23,26 +23,17 @@ xload    loadp    loadn    0     mixer_load
 set num_threads=1
 let idd_design = 6.1e-3
 
-* ---- start-up from a supply ramp ----------------------------------------------
-
-* The operating point below is only trusted where the same circuit also
-* starts on a 1 us supply ramp, because an operating point can find a
-* running bias that power-up never reaches.
-tran 5n 4u
-meas tran idd_ramp avg i(vsupply) from=3.5u to=4u
-let ramp_ma = -idd_ramp*1e3
-echo "idd_ramp_ma = $&ramp_ma"
-
 * ---- high gain ---------------------------------------------------------------
 
 op
 let idd_hg = -i(vsupply)
+let m1_margin = v(xlna.xcore.xstage.casc) - v(xlna.xcore.src_s) - @m.xlna.xcore.xstage.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 echo "supply current at the operating point, high gain: $&idd_hg A"
 ac lin 168 2.40e9 2.4835e9
 let pload  = 0.5*real(v(outp)*conj(i(vloadp)) + v(outn)*conj(i(vloadn)))
 let gt_hg  = pload*8*50
 let s11_hg = db(2*v(rfin) - 1)
-ac lin 401 1e9 5e9
+ac lin 1001 2e9 3e9
 let pwide  = 0.5*real(v(outp)*conj(i(vloadp)) + v(outn)*conj(i(vloadn)))
 let peak   = vecmax(pwide)
 let index  = 0
@@ -66,23 +57,34 @@ let pload  = 0.5*real(v(outp)*conj(i(vloadp)) + v(outn)*conj(i(vloadn)))
 let gt_lg  = pload*8*50
 let s11_lg = db(2*v(rfin) - 1)
 
+* ---- start-up from a supply ramp ----------------------------------------------
+
+* The operating points above are only trusted where the same circuit also
+* starts on a 1 us supply ramp, because an operating point can find a
+* running bias that power-up never reaches. The ramp runs last: an operating
+* point taken after a transient was seen to keep a wrong state.
+tran 5n 4u
+meas tran idd_ramp avg i(vsupply) from=3.5u to=4u
+let ramp_ma = -idd_ramp*1e3
+echo "idd_ramp_ma = $&ramp_ma"
+
 * ---- figures -----------------------------------------------------------------
 
 let gain_hg = 10*log10(ac1.gt_hg)
-let gain_lg = 10*log10(gt_lg)
+let gain_lg = 10*log10(ac3.gt_lg)
 let step    = gain_hg - gain_lg
 let gain_hg_worst = vecmin(gain_hg)
 let gain_lg_worst = vecmin(gain_lg)
 let step_least    = vecmin(step)
 let step_most     = vecmax(step)
 let s11_hg_worst  = vecmax(ac1.s11_hg)
-let s11_lg_worst  = vecmax(s11_lg)
+let s11_lg_worst  = vecmax(ac3.s11_lg)
 let idd_hg_ma     = op1.idd_hg*1e3
 let idd_lg_ma     = op2.idd_lg*1e3
 
 * An unbiased LNA is a passive network, so an operating point that did not
 * start gives no figures at all.
-if (op1.idd_hg < idd_design/2) | (op2.idd_lg < idd_design/2) | (tran1.ramp_ma < idd_design*1e3/2)
+if (op1.idd_hg < idd_design/2) | (op2.idd_lg < idd_design/2) | (ramp_ma < idd_design*1e3/2)
   echo "operating point under half the design current: no figures printed"
 else
   echo "gain_hg_db = $&gain_hg_worst"
@@ -94,6 +96,7 @@ else
   echo "peak_hg_ghz = $&ac2.peak_ghz"
 end
 echo "idd_op_hg_ma = $&idd_hg_ma"
+echo "m1_margin_v = $&op1.m1_margin"
 echo "idd_op_lg_ma = $&idd_lg_ma"
 .endc
 .end

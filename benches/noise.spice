@@ -25,16 +25,6 @@ set wr_vecnames
 set wr_singlescale
 let idd_design = 6.1e-3
 
-* ---- start-up from a supply ramp ----------------------------------------------
-
-* The operating point below is only trusted where the same circuit also
-* starts on a 1 us supply ramp, because an operating point can find a
-* running bias that power-up never reaches.
-tran 5n 4u
-meas tran idd_ramp avg i(vsupply) from=3.5u to=4u
-let ramp_ma = -idd_ramp*1e3
-echo "idd_ramp_ma = $&ramp_ma"
-
 op
 let idd = -i(vsupply)
 let idd_ma = idd*1e3
@@ -42,16 +32,30 @@ echo "idd_op_hg_ma = $&idd_ma"
 
 * band, for the figure
 noise v(outp,outn) vrf lin 168 2.40e9 2.4835e9
-if (op1.idd < idd_design/2) | (tran1.ramp_ma < idd_design*1e3/2)
-  echo "operating point under half the design current: no noise written"
-else
-  setplot noise1
-  wrdata noise_hg.txt inoise_spectrum
-end
 
 * per-device contributions at 2.44 GHz, in a 1 MHz band
 noise v(outp,outn) vrf lin 2 2.4395e9 2.4405e9 1
 setplot noise4
 wrdata noise_devices.txt all
+
+* ---- start-up from a supply ramp ----------------------------------------------
+
+* The operating point above is only trusted where the same circuit also
+* starts on a 1 us supply ramp, because an operating point can find a
+* running bias that power-up never reaches. The ramp runs last: an operating
+* point taken after a transient was seen to keep a wrong state.
+tran 5n 4u
+meas tran idd_ramp avg i(vsupply) from=3.5u to=4u
+let ramp_ma = -idd_ramp*1e3
+echo "idd_ramp_ma = $&ramp_ma"
+
+* ---- figure ------------------------------------------------------------------
+
+if (op1.idd < idd_design/2) | (ramp_ma < idd_design*1e3/2)
+  echo "operating point under half the design current: no noise written"
+else
+  setplot noise1
+  wrdata noise_hg.txt inoise_spectrum
+end
 .endc
 .end

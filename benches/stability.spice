@@ -23,16 +23,6 @@ rfloat   outn     0        1g
 set num_threads=1
 let idd_design = 6.1e-3
 
-* ---- start-up from a supply ramp ----------------------------------------------
-
-* The operating point below is only trusted where the same circuit also
-* starts on a 1 us supply ramp, because an operating point can find a
-* running bias that power-up never reaches.
-tran 5n 4u
-meas tran idd_ramp avg i(vsupply) from=3.5u to=4u
-let ramp_ma = -idd_ramp*1e3
-echo "idd_ramp_ma = $&ramp_ma"
-
 * ---- high gain ---------------------------------------------------------------
 
 op
@@ -52,6 +42,17 @@ let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let mu    = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
 let mu_lg = vecmin(mu)
 
+* ---- start-up from a supply ramp ----------------------------------------------
+
+* The operating points above are only trusted where the same circuit also
+* starts on a 1 us supply ramp, because an operating point can find a
+* running bias that power-up never reaches. The ramp runs last: an operating
+* point taken after a transient was seen to keep a wrong state.
+tran 5n 4u
+meas tran idd_ramp avg i(vsupply) from=3.5u to=4u
+let ramp_ma = -idd_ramp*1e3
+echo "idd_ramp_ma = $&ramp_ma"
+
 * ---- figures -----------------------------------------------------------------
 
 let idd_hg_ma = op1.idd_hg*1e3
@@ -61,11 +62,11 @@ echo "idd_op_lg_ma = $&idd_lg_ma"
 
 * An unbiased LNA is a passive network whose mu is above 1, so an operating
 * point that did not start gives no figures at all.
-if (op1.idd_hg < idd_design/2) | (op2.idd_lg < idd_design/2) | (tran1.ramp_ma < idd_design*1e3/2)
+if (op1.idd_hg < idd_design/2) | (op2.idd_lg < idd_design/2) | (ramp_ma < idd_design*1e3/2)
   echo "operating point under half the design current: no figures printed"
 else
   echo "mu_hg_min = $&sp1.mu_hg"
-  echo "mu_lg_min = $&mu_lg"
+  echo "mu_lg_min = $&sp2.mu_lg"
 end
 .endc
 .end

@@ -99,7 +99,7 @@ def lna_stage():
     sheet.text("64 x 5 um fingers, 5.5 mA at VGS 0.83 V, gm 66 mS", 450, 310)
 
     sheet.text("Cascode fingers", 1100, -200, 0.3)
-    sheet.text("unit of 6 x 5 um keeps CASC near 0.52 V with VCAS at 1.43 V", 1100, -150)
+    sheet.text("unit of 6 x 5 um keeps CASC near 0.47 V with VCAS at 1.37 V", 1100, -150)
     sheet.text("6 load and 16 dump fingers give a 10.2 dB step at 2.44 GHz, the two extra dump fingers "
                "make up for the higher current density of the load fingers in high gain", 1100, -120)
     for index in range(LOAD_FINGERS):

@@ -144,11 +144,11 @@ C {devices/lab_pin.sym} 2180 250 0 0 {name=l55 lab=VCAS}
 C {devices/lab_pin.sym} 2220 280 0 1 {name=l56 lab=cascode_foot}
 C {devices/lab_pin.sym} 2220 250 0 1 {name=l57 lab=VSS}
 T {VGS tracks the load cascodes, L 0.5 um for 2.4 mV of threshold mismatch} 2160 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2200 500 0 0 {name=RC1 L=56 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2200 500 0 0 {name=RC1 L=46 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2200 470 0 1 {name=l58 lab=cascode_foot}
 C {devices/lab_pin.sym} 2200 530 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 2180 500 0 0 {name=l60 lab=VSS}
-T {13 kohm keeps the M1 drain 0.29 V above VDSAT at ss_cold, wide for 0.3 % matching} 2160 550 0 0 0.2 0.2 {}
+T {10.8 kohm keeps the M1 drain 0.23 V above VDSAT at ss_cold and leaves VCAS settled 2 us after a slow ramp at ff_hot, wide for 0.3 % matching} 2160 550 0 0 0.2 0.2 {}
 T {Steering reference} 2660 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 0 0 0 {name=MP5 W=480 L=4 nf=96 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 380 350 0 1 {name=l10 lab=SRC}
 C {devices/lab_pin.sym} 380 320 0 1 {name=l11 lab=VSS}
 T {64 x 5 um fingers, 5.5 mA at VGS 0.83 V, gm 66 mS} 450 310 0 0 0.2 0.2 {}
 T {Cascode fingers} 1100 -200 0 0 0.3 0.3 {}
-T {unit of 6 x 5 um keeps CASC near 0.52 V with VCAS at 1.43 V} 1100 -150 0 0 0.2 0.2 {}
+T {unit of 6 x 5 um keeps CASC near 0.47 V with VCAS at 1.37 V} 1100 -150 0 0 0.2 0.2 {}
 T {6 load and 16 dump fingers give a 10.2 dB step at 2.44 GHz, the two extra dump fingers make up for the higher current density of the load fingers in high gain} 1100 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=ML1 W=30 L=0.15 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=IREF}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l19 lab=leg_foot1}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 lab=VSS}
 T {same as MC1} 1160 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1200 250 0 0 {name=RS1 L=56 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1200 250 0 0 {name=RS1 L=46 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 220 0 1 {name=l21 lab=leg_foot1}
 C {devices/lab_pin.sym} 1200 280 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l23 lab=VSS}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l25 lab=IREF}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l26 lab=leg_foot2}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l27 lab=VSS}
 T {same as MC1} 1560 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1600 250 0 0 {name=RS2 L=56 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1600 250 0 0 {name=RS2 L=46 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 220 0 1 {name=l28 lab=leg_foot2}
 C {devices/lab_pin.sym} 1600 280 0 1 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 1580 250 0 0 {name=l30 lab=VSS}
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 1980 0 0 0 {name=l32 lab=IREF}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l33 lab=leg_foot3}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l34 lab=VSS}
 T {same as MC1} 1960 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2000 250 0 0 {name=RS3 L=56 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 250 0 0 {name=RS3 L=46 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 220 0 1 {name=l35 lab=leg_foot3}
 C {devices/lab_pin.sym} 2000 280 0 1 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} 1980 250 0 0 {name=l37 lab=VSS}
