@@ -9,7 +9,7 @@ PYTHON  := $(VENV)/bin/python
 LEAVES  := lna_stage lna_steer lna_bias lna_decap lna_tune coil_gate coil_degen xfmr
 NETLIST := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists venv test signoff typical clean
+.PHONY: all netlists venv test signoff typical schematics clean
 all: netlists
 
 # ---- leaf netlists from the schematics --------------------------------------
@@ -35,10 +35,21 @@ $(VENV)/.done: pyproject.toml
 test: venv netlists
 	$(PYTHON) -m pytest -q tests
 
-# ---- sign-off ------------------------------------------------------------------
+# ---- simulation and sign-off ----------------------------------------------------
+
+# whole LNA at the typical corner: gain, S11, step, NF and power
+typical: netlists venv
+	@for bench in ac noise power; do \
+	  PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml $$bench --corner tt --samples 0 \
+	    | grep -v '^row ' || exit 1; \
+	done
 
 signoff: netlists venv
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/lna.toml
+
+# stage, coil and decoupling sheets are typed out by a script
+schematics:
+	python3 xschem/gen_leaves.py
 
 clean:
 	rm -rf $(BUILD)

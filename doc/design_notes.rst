@@ -10,3 +10,87 @@ Each note gives a failure met while the design was built, its cause and the
 fix. Figures are from schematic simulations at the typical corner unless a
 note says otherwise.
 
+1. Cascode gate voltage
+=======================
+
+With VCAS at 1.1 V the cascode units (6 fingers of 5 um) need a VGS near
+0.9 V at 0.9 mA each, so M1's drain sat at 0.24 V and kept only 0.13 V over
+its VDSAT. VCAS was raised by the resistor of the VCAS branch in
+``lna_bias``. The replica leg in ``lna_steer`` repeats that branch, so
+VSTEER follows.
+
+2. Start-up on the slow ramp at the fast hot corner
+===================================================
+
+With VCAS at 1.43 V (tt) and 1.59 V (ff_hot), the PMOS source of the VCAS
+branch ran out of headroom until VDD passed about 1.8 V. On the 100 us ramp
+at 1.98 V the supply rises only 40 mV in the 2 us after 1.62 V, so VCAS
+settled 6.56 us late (run ``signoff run``, schematic, ff_hot). The VCAS
+resistor went from 13.2 to 10.8 kohm (RC1 and RS1 to RS3, 56 to 46 um),
+which puts VCAS at 1.37 V (tt) and the start-up figure at 1.07 us. M1 keeps
+0.23 V over VDSAT at ss_cold, under the 0.25 V of the budget but with the
+gain unchanged (18.1 dB).
+
+3. Gain step short of 10 dB
+===========================
+
+The 6 to 13 split of the plan gave a step of 9.4 dB. The load fingers carry
+three times the current density of the dump fingers in high gain, and the
+cascode node moves between the ranges. The split is 6 load to 16 dump
+fingers, which gives 10.1 to 10.2 dB at tt.
+
+4. Input match moved by the input wiring
+========================================
+
+The 25 fF of estimated wiring on GIN lowered the input resonance, so the
+high-gain S11 was -14 dB and the peak sat at 2.40 GHz. L_g went from 10.8 to
+10.3 nH (S11 -18.6 dB, peak 2.448 GHz at tt).
+
+5. Drain tuning against the input network
+=========================================
+
+C_d sized from C_p (676 fF in total at the drain) puts the transformer at its
+optimum at 2.44 GHz, but the input network's gain rises toward low
+frequency, so the overall peak fell to 2.30 GHz. C_d is 186 fF, which puts
+the high-gain peak at 2.448 GHz and costs about 0.9 dB at 2.44 GHz.
+
+6. Peak frequency over the process corners
+==========================================
+
+The MIM capacitance of C_d, C_t and the mixer moves the untrimmed output tank
+by about 4 %. The peak runs from 2.398 GHz (ss_cold) to 2.492 GHz (ff_cold),
+which is wider than the 83.5 MHz band. The peak row is held at tt. The gain
+rows hold every corner across the band, where the worst gain is 17.3 dB.
+
+7. Operating point after a transient
+====================================
+
+The small-signal benches first ran a ramped transient as a start-up check,
+then the operating point. On mismatch seed 11 the operating point that
+followed the transient kept a wrong state (DRN at 0 V with 1.8 V across the
+primary inductor, 0.3 mA of supply current), so the step read 32.9 dB or no
+figure at all. The same deck without the transient gave a normal point
+(6.2 mA, step 10.7 to 10.8 dB). The ramp now runs after the small-signal
+analyses.
+
+8. Start-up fault not seen by the small-signal benches
+======================================================
+
+With the start-up device left out, ngspice's operating point still finds the
+running bias at all five corners, so the operating-point current check alone
+could not catch the fault in the mu bench. Every small-signal bench now also
+ramps VDD from 0 in 1 us and prints no figure where the supply current after
+the ramp is under half the design value.
+
+9. Steering reference current
+=============================
+
+At 25 uA of IREF, VSTEER took more than 200 ns to settle after a low-gain
+edge. IREF is 117 uA at tt, which settles the output within 114 ns (tt) and
+145 ns (ss_cold) in the function bench.
+
+10. Mixer load resistors
+========================
+
+A 100 ohm res_high_po_5p73 is only 0.5 um long, and its contacts make up
+most of the resistance. The mixer load uses res_generic_po, 2.0 by 4.033 um.

@@ -52,8 +52,9 @@ The findings of the first review are listed below.
      - serious
      - C_d (cap_mim_m3_1 from DRN to VDD) in ``lna_stage``, sized from C_p
        less the drain's own capacitance.
-     - Row ``peak_hg`` (``ac.peak_hg_ghz`` inside the band); rows
-       ``gain_hg`` and ``function`` at every corner.
+     - Row ``peak_hg`` (``ac.peak_hg_ghz`` inside the band) at tt, where
+       the untrimmed tank is centred; rows ``gain_hg`` and ``function``
+       at every corner.
    * - 4
      - The dump current and the primary share the die VDD. With 20 pF against
        the 1 nH package the step grows to 10.9 dB, and the package resonance
@@ -70,15 +71,17 @@ The findings of the first review are listed below.
      - serious
      - VSTEER comes from a replica leg of its own in ``lna_steer``, fed by
        IREF. VCAS is never switched.
-     - Function bench: least VCAS and settling time after each GSEL edge,
-       low gain read only after the stated settling time.
+     - Function bench: least VCAS and settling time after each GSEL edge;
+       low gain is read from 300 ns after the edge, and no gain is printed
+       when the output settles later than that.
    * - 6
      - A small-signal deck whose operating point falls into the beta
        multiplier's zero-current state simulates a passive network, whose mu
        is above 1.
      - minor
      - Every small-signal deck sets nodes of the bias, prints its operating
-       supply current, and prints no figure under half the design current.
+       supply current, ramps VDD once more from 0 in 1 us, and prints no
+       figure where either current is under half the design value.
      - Fault ``no_startup_mu`` must fail ``mu_hg``.
    * - 7
      - The mixer load's noise term is 4 abs(Z_o/(Z_o + R_L))^2 / G_T, not

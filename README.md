@@ -1,0 +1,107 @@
+<!-- ------------------------------------------------------------------------
+  README.md   2.4 GHz SKY130 LNA with transformer output
+------------------------------------------------------------------------- -->
+
+# cowslip-balun: 2.4 GHz LNA with transformer output
+
+cowslip-balun is a low-noise amplifier IP for the 2.40 to 2.4835 GHz band on
+SKY130. A 50 ohm single-ended antenna port drives a cascode common-source stage
+with inductive source degeneration. The cascode drain drives the primary of an
+on-chip transformer, whose secondary is the differential input of a passive
+mixer (200 ohm, 0.1 pF). The transformer and a parallel MIM tuning capacitor
+on the secondary are matched by the simultaneous conjugate technique of Trinh
+and Park, "Theory and Design of Impedance Matching Network Utilizing a Lossy
+On-Chip Transformer" (IEEE Access, 2019), Sections II to IV. The pin GSEL
+selects a low-gain range about 10 dB down: a second group of cascode fingers
+then dumps part of the signal current into VDD, so the input device and the
+input match stay as they are. A constant-gm beta multiplier with start-up
+biases the input device and the cascodes. There is no trim.
+
+```
+ RFIN --[coil_gate]-- GIN +------------------- lna_core --------------------+ DRN --+
+                          | lna_stage  DC block, M1, C_d, 6 load and 16 dump  |       P1  xfmr  S1 -- OUTP
+                          |            cascode fingers                        |       P2        S2 -- OUTN
+ GSEL ------------------- | lna_steer  GSEL buffer, VSTEER replica leg        | VDD --+
+                          | lna_bias   beta multiplier, start-up, VBN, VCAS   |
+                          | lna_decap  190 pF, half of it damped              |
+                          | lna_tune   C_t across OUTP and OUTN               | ----------------- OUTP, OUTN
+                          +---------------------------------------------------+
+                            SRC --[coil_degen]-- VSS
+```
+
+## 1. Pins
+
+The top cell `lna` (`spice/lna.spice`) has the pins below.
+
+| Pin       | Direction | Function                                                   |
+|-----------|-----------|------------------------------------------------------------|
+| RFIN      | in        | antenna port, 50 ohm, DC-blocked inside                    |
+| GSEL      | in        | range select, 1 (VDD) high gain, 0 low gain                |
+| OUTP OUTN | out       | transformer secondary, to the mixer's differential input   |
+| VDD       | supply    | 1.62 to 1.98 V                                             |
+| VSS       | ground    | substrate and reference                                    |
+
+## 2. Results
+
+The table below was made by `signoff run signoff/lna.toml` on the schematic
+(leaf netlists with junction areas and estimated wiring, no layout extracted),
+at the five corners of the specification: tt (27 C, 1.80 V), ss_cold (-40 C,
+1.62 V), ss_hot (105 C, 1.62 V), ff_cold (-40 C, 1.98 V) and ff_hot (105 C,
+1.98 V). It is taken from the run's `spec/table.md`. Typical is the tt corner,
+worst is the worst corner or mismatch seed.
+
+| Figure                                             | Limit         | Typical  | Worst    | Where     |
+|----------------------------------------------------|---------------|----------|----------|-----------|
+| High-gain transducer gain, transient, 2.44 GHz (dB)| 8 or more     | 17.98    | 17.38    | ff_hot    |
+| High-gain transducer gain, band (dB)               | 8 or more     | 17.96    | 17.34    | ff_hot    |
+| Gain step, band (dB)                               | 8 to 12       | 10.08 to 10.23 | 9.98 to 10.23 | corners |
+| Gain step, 30 mismatch seeds (dB)                  | 8 to 12       |          | 9.58 to 10.83 | tt    |
+| S11, high gain (dB)                                | -8 or less    | -18.6    | -17.7    | ss_cold   |
+| S11, low gain (dB)                                 | -8 or less    | -18.9    | -15.3    | ff_cold   |
+| Noise figure, high gain (dB)                       | 4.5 or less   | 1.69     | 2.11     | ss_hot    |
+| Least mu, 0.1 to 10 GHz, high gain                 | above 1       | 1.096    | 1.077    | ss_hot    |
+| Least mu, 0.1 to 10 GHz, low gain                  | above 1       | 1.134    | 1.080    | ss_hot    |
+| Bias start-up after VDD reaches 1.62 V (us)        | 2 or less     | 0.54     | 1.07     | ff_hot, 100 us ramp |
+| Transformer G_T less G_Tmax, 2.44 GHz (dB)         | within 0.5    | 0.00     | -0.10    | ss_hot    |
+| Supply power, either range (mW)                    | 16 or less    | 10.59    |          | tt only   |
+| High-gain peak frequency (GHz)                     | in the band   | 2.448    |          | tt only   |
+
+The noise figure includes the noise of the mixer load's own resistors. The
+Verilog-A model row and the IIP3 stretch row are not built yet, and no layout
+exists yet, so no figure above is extracted. Open items are listed in
+`signoff/pending`, which CI prints.
+
+## 3. Set-up and use
+
+Two commands do all the set-up on a fresh machine with the tools below. They
+netlist the leaf schematics with xschem, make a Python environment in
+`build/venv` (numpy, scikit-rf, pytest) and run the job:
+
+    make typical     # whole LNA at the typical corner: gain, step, S11, NF and power
+    make test        # the tests of the transformer tool and the measurements
+
+`make signoff` runs the whole sign-off, and `bash .ci/run` is what CI runs.
+
+Required tools: ngspice, xschem, the SKY130 PDK in `$PDK_ROOT`, Python 3
+with venv, and `signoff`, the project's sign-off command. Only a run whose
+last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has
+every failing item on the pending list and is not signed off.
+
+## 4. Layout of the repository
+
+The table below lists where each part is kept.
+
+| Folder      | Contents                                                                  |
+|-------------|---------------------------------------------------------------------------|
+| `xschem/`   | leaf schematics; `gen_leaves.py` types out the stage, coil and decoupling sheets |
+| `spice/`    | hand-written levels above the leaves: `lna_core`, `lna`                   |
+| `benches/`  | ngspice testbenches, the mixer load and package fixtures, the transformer bench |
+| `balun/`    | transformer tool: parameter extraction, G_Tmax, optimum source, load and C_t |
+| `lnameas/`  | measurements used by the benches: start-up time, NF, tone gain, noise shares |
+| `signoff/`  | sign-off configuration, the locked limits, the pending list               |
+| `tests/`    | pytest cases, test inputs and planted faults                              |
+| `doc/`      | design review findings and design notes                                   |
+
+The transformer tool prints the design values of the matching network:
+
+    build/venv/bin/python -m balun design --freq 2.44e9
