@@ -9,7 +9,7 @@ PYTHON  := $(VENV)/bin/python
 LEAVES  := lna_stage lna_steer lna_bias lna_decap lna_tune coil_gate coil_degen xfmr
 NETLIST := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists venv test signoff typical schematics clean
+.PHONY: all netlists venv test signoff typical plots schematics clean
 all: netlists
 
 # ---- leaf netlists from the schematics --------------------------------------
@@ -46,6 +46,12 @@ typical: netlists venv
 
 signoff: netlists venv
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/lna.toml
+
+# datasheet plot, committed as doc/gain_tt.png
+plots: netlists venv
+	$(VENV)/bin/pip install -q -e '.[plot]'
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml sweep --corner tt
+	$(PYTHON) doc/plots.py
 
 # stage, coil and decoupling sheets are typed out by a script
 schematics:

@@ -34,7 +34,7 @@ gain unchanged (18.1 dB).
 3. Gain step short of 10 dB
 ===========================
 
-The 6 to 13 split of the plan gave a step of 9.4 dB. The load fingers carry
+The first split, 6 load to 13 dump fingers, gave a step of 9.4 dB. The load fingers carry
 three times the current density of the dump fingers in high gain, and the
 cascode node moves between the ranges. The split is 6 load to 16 dump
 fingers, which gives 10.1 to 10.2 dB at tt.

@@ -66,6 +66,12 @@ worst is the worst corner or mismatch seed.
 | Supply power, either range (mW)                    | 16 or less    | 10.59    |          | tt only   |
 | High-gain peak frequency (GHz)                     | in the band   | 2.448    |          | tt only   |
 
+The plot below shows the transducer gain and S11 of both ranges from 1 to
+4 GHz. It was made by `make plots` (the sweep bench at tt, schematic, drawn by
+`doc/plots.py`). The band is shaded.
+
+![Gain and S11 at tt](doc/gain_tt.png)
+
 The noise figure includes the noise of the mixer load's own resistors. The
 Verilog-A model row and the IIP3 stretch row are not built yet, and no layout
 exists yet, so no figure above is extracted. Open items are listed in
