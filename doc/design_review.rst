@@ -64,7 +64,10 @@ The findings of the first review are listed below.
        primary's return and the dump drains. The finger split is set from
        simulation.
      - Rows ``gain_step`` at every corner and ``gain_step_mismatch`` on 30
-       seeds; rows ``mu_hg`` and ``mu_lg``.
+       seeds; rows ``mu_hg`` and ``mu_lg``. Run once outside CI (ac bench,
+       tt, schematic) with an ideal VDD in place of the package: the step
+       reads 10.06 to 10.20 dB against 10.08 to 10.23 dB with it, so the
+       shared return adds 0.03 dB and the finger split sets the rest.
    * - 5
      - Tying VSTEER to VCAS on a range change shares charge and pulls VCAS
        under the cascode's threshold for about 220 ns.
