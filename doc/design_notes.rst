@@ -7,8 +7,9 @@ LNA design notes
 ==================
 
 Each note gives a failure met while the design was built, its cause and the
-fix. Figures are from schematic simulations at the typical corner unless a
-note says otherwise.
+fix. Figures come from ``signoff sim signoff/lna.toml BENCH`` or
+``signoff run signoff/lna.toml`` on the schematic, at the typical corner
+unless a note says otherwise.
 
 1. Cascode gate voltage
 =======================
