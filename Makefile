@@ -2,29 +2,55 @@
 # Makefile   build, test and sign-off of the 2.4 GHz LNA
 # ----------------------------------------------------------------------------
 
-SHELL   := /bin/bash
+SHELL        := /bin/bash
+.SHELLFLAGS  := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
 BUILD   := build
 VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
+VENVPATH = PATH=$(abspath $(VENV))/bin:$$PATH
 LEAVES  := lna_stage lna_steer lna_bias lna_decap lna_tune coil_gate coil_degen xfmr
 NETLIST := $(LEAVES:%=$(BUILD)/netlist/%.spice)
+MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists venv test signoff typical plots schematics clean
-all: netlists
+export PDK_ROOT
+
+.PHONY: all help pdk netlists venv test signoff typical plots schematics layout margins crossings clean
+all: netlists ## leaf netlists (the default target)
+
+help: ## list the targets
+	@echo "make TARGET, where TARGET is one of:"
+	@sed -nE 's/^([a-z][a-z-]*):[^#=]*## (.*)$$/\1\t\2/p' $(MAKEFILE_LIST) \
+	  | while IFS=$$'\t' read -r target text; do printf '  %-11s %s\n' "$$target" "$$text"; done
+	@echo "Targets that netlist, simulate or draw need PDK_ROOT, the folder that holds sky130A."
+
+# ---- the kit ---------------------------------------------------------------------
+
+# a plain message instead of an xschem, ngspice or magic error deep down
+pdk: ## check that PDK_ROOT names the folder that holds sky130A
+	@if [ -z "$${PDK_ROOT:-}" ]; then \
+	  echo "PDK_ROOT is not set: point it at the folder that holds sky130A" >&2; exit 1; \
+	elif [ ! -d "$$PDK_ROOT/sky130A" ]; then \
+	  echo "PDK_ROOT is $$PDK_ROOT, which holds no sky130A: point it at the folder that holds sky130A" >&2; exit 1; \
+	fi
 
 # ---- leaf netlists from the schematics --------------------------------------
 
-netlists: $(NETLIST)
+netlists: $(NETLIST) ## netlist the leaf schematics into build/netlist/ with xschem
 
-$(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
+$(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc | pdk
 	@mkdir -p $(@D) $(HOME)/.xschem
 	@rm -f $@
-	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) -N $*.spice $< >$(BUILD)/netlist/$*.log 2>&1
-	@grep -q '^\.subckt $* ' $@ || { cat $(BUILD)/netlist/$*.log; echo "no subcircuit $* in $@"; exit 1; }
+	@echo "xschem $< -> $@"
+	@xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) -N $*.spice $< >$(BUILD)/netlist/$*.log 2>&1 \
+	  || { cat $(BUILD)/netlist/$*.log; echo "xschem failed on $< (log in $(BUILD)/netlist/$*.log)" >&2; exit 1; }
+	@grep -q '^\.subckt $* ' $@ 2>/dev/null \
+	  || { cat $(BUILD)/netlist/$*.log; echo "no subcircuit $* in $@" >&2; exit 1; }
 
 # ---- Python tools ------------------------------------------------------------
 
-venv: $(VENV)/.done
+venv: $(VENV)/.done ## Python environment in build/venv (numpy, scikit-rf, pytest)
 
 $(VENV)/.done: pyproject.toml
 	python3 -m venv $(VENV)
@@ -32,30 +58,48 @@ $(VENV)/.done: pyproject.toml
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
 
-test: venv netlists
+test: pdk venv netlists ## pytest: the transformer tool, the measurements, the Makefile
 	$(PYTHON) -m pytest -q tests
 
 # ---- simulation and sign-off ----------------------------------------------------
 
-# whole LNA at the typical corner: gain, S11, step, NF and power
-typical: netlists venv
+# grep exits 1 when it selects no line, which is no failure here; a failing
+# signoff sim fails the pipeline through pipefail
+typical: pdk netlists venv ## whole LNA at the typical corner: gain, step, S11, NF and power
 	@for bench in ac noise power; do \
-	  PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml $$bench --corner tt --samples 0 \
-	    | grep -v '^row ' || exit 1; \
+	  $(VENVPATH) signoff sim signoff/lna.toml $$bench --corner tt --samples 0 \
+	    | { grep -v '^row ' || [ $$? -eq 1 ]; }; \
 	done
 
-signoff: netlists venv
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/lna.toml
+signoff: pdk netlists venv ## the whole sign-off (signoff run signoff/lna.toml)
+	$(VENVPATH) signoff run signoff/lna.toml
 
-# datasheet plot, committed as doc/gain_tt.png
-plots: netlists venv
+plots: pdk netlists venv ## gain and S11 plot at tt, committed as doc/gain_tt.png
 	$(VENV)/bin/pip install -q -e '.[plot]'
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/lna.toml sweep --corner tt
+	$(VENVPATH) signoff sim signoff/lna.toml sweep --corner tt
 	$(PYTHON) doc/plots.py
 
-# stage, coil and decoupling sheets are typed out by a script
-schematics:
+schematics: ## type out the stage, coil and decoupling sheets (xschem/gen_leaves.py)
 	python3 xschem/gen_leaves.py
 
-clean:
+# ---- layout and device margins ------------------------------------------------
+
+layout: pdk ## drawn core in build/layout/ (lna_core.mag, lna_core.gds) by magic
+	@[ -f layout/lna_core.tcl ] || { echo "layout/lna_core.tcl is missing: the layout target has no script yet" >&2; exit 1; }
+	@mkdir -p $(BUILD)/layout
+	@rm -f $(BUILD)/layout/lna_core.mag $(BUILD)/layout/lna_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl
+	@for file in lna_core.mag lna_core.gds; do \
+	  [ -s $(BUILD)/layout/$$file ] || { echo "magic wrote no $(BUILD)/layout/$$file" >&2; exit 1; }; \
+	done
+
+margins: pdk netlists venv ## saturation margins of every device at the corners and crossings (doc/margins.rst)
+	@[ -f tools/margins.py ] || { echo "tools/margins.py is missing: the margins target has no script yet" >&2; exit 1; }
+	$(VENVPATH) python3 tools/margins.py
+
+crossings: pdk netlists venv ## shortest benches at the crossing corners (doc/crossings.rst)
+	@[ -f tools/crossings.py ] || { echo "tools/crossings.py is missing: the crossings target has no script yet" >&2; exit 1; }
+	$(VENVPATH) python3 tools/crossings.py
+
+clean: ## remove build/
 	rm -rf $(BUILD)

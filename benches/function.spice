@@ -11,14 +11,15 @@
 * GSEL falls at 2.9 us (low gain) and rises at 3.5 us (high gain).
 vsupply  vpin     0        pwl(0 0 1u {vdd})
 xpkg     vpin     vdd      package
+xgnd     vss      0        package_ground
 vgsel    gsel_in  0        pwl(0 0 1u {vdd} 2.9u {vdd} 2.9001u 0 3.5u 0 3.5001u {vdd})
 rgsel    gsel_in  gsel     50
 vrf      rf_in    0        dc 0 sin(0 6.325m 2.44g)
 rsource  rf_in    rfin     50
-xlna     rfin     gsel     outp  outn  vdd  0  lna
+xlna     rfin     gsel     outp  outn  vdd  vss  lna
 vloadp   outp     loadp    0
 vloadn   outn     loadn    0
-xload    loadp    loadn    0     mixer_load
+xload    loadp    loadn    vss   mixer_load
 
 .tran 8p 3.8u 2.5u 8p
 

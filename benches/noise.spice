@@ -12,12 +12,13 @@
 * term itself, because an instance temp= here gives 317 K.
 vsupply  vpin     0        dc {vdd} pwl(0 0 1u {vdd})
 xpkg     vpin     vdd      package
+xgnd     vss      0        package_ground
 vgsel    gsel_in  0        dc {vdd} pwl(0 0 1u {vdd})
 rgsel    gsel_in  gsel     50
 vrf      rf_in    0        dc 0 ac 1
 rsource  rf_in    rfin     50  noisy=0
-xlna     rfin     gsel     outp  outn  vdd  0  lna
-xload    outp     outn     0     mixer_load
+xlna     rfin     gsel     outp  outn  vdd  vss  lna
+xload    outp     outn     vss   mixer_load
 
 .control
 set num_threads=1

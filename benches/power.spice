@@ -11,22 +11,36 @@
 * operating point, which can settle in the bias's zero-current state.
 vsupply  vpin     0        pwl(0 0 1u {vdd})
 xpkg     vpin     vdd      package
+xgnd     vss      0        package_ground
 vgsel    gsel_in  0        pwl(0 0 1u {vdd} 4u {vdd} 4.0001u 0)
 rgsel    gsel_in  gsel     50
 rsource  rfin     0        50
-xlna     rfin     gsel     outp  outn  vdd  0  lna
-xload    outp     outn     0     mixer_load
+xlna     rfin     gsel     outp  outn  vdd  vss  lna
+xload    outp     outn     vss   mixer_load
 
 .tran 1n 7u
 
 .control
 set num_threads=1
-save i(vsupply) vpin
+let branch_design = 0.09
+save i(vsupply) vpin xlna.xcore.xbias.ksource
 run
 let supply_mw = -v(vpin)*i(vsupply)*1e3
-meas tran power_hg avg supply_mw from=3u to=4u
-meas tran power_lg avg supply_mw from=6u to=7u
-echo "power_mw = $&power_hg"
-echo "power_mw = $&power_lg"
+meas tran power_hg  avg supply_mw from=3u to=4u
+meas tran power_lg  avg supply_mw from=6u to=7u
+meas tran branch_hg avg xlna.xcore.xbias.ksource from=3u to=4u
+meas tran branch_lg avg xlna.xcore.xbias.ksource from=6u to=7u
+echo "branch_hg_v = $&branch_hg"
+echo "branch_lg_v = $&branch_lg"
+
+* A bias that never started draws almost nothing, which would pass, so the
+* figure needs the beta multiplier's branch current (the voltage across its
+* resistor) at half its design value or more.
+if (branch_hg < branch_design/2) | (branch_lg < branch_design/2)
+  echo "bias branch under half its design current: no power printed"
+else
+  echo "power_mw = $&power_hg"
+  echo "power_mw = $&power_lg"
+end
 .endc
 .end

@@ -12,12 +12,13 @@
 * The 1 Gohm resistor only gives the floating secondary a DC path.
 vsupply  vpin     0        dc {vdd} pwl(0 0 1u {vdd})
 xpkg     vpin     vdd      package
+xgnd     vss      0        package_ground
 vgsel    gsel_in  0        dc {vdd} pwl(0 0 1u {vdd})
 rgsel    gsel_in  gsel     50
 vport1   rfin     0        dc 0 ac 1 portnum 1 z0 50
-xlna     rfin     gsel     outp  outn  vdd  0  lna
+xlna     rfin     gsel     outp  outn  vdd  vss  lna
 vport2   outp     outn     dc 0 ac 1 portnum 2 z0 100
-rfloat   outn     0        1g
+rfloat   outn     vss      1g
 
 .control
 set num_threads=1

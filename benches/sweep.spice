@@ -10,14 +10,15 @@
 
 vsupply  vpin     0        {vdd}
 xpkg     vpin     vdd      package
+xgnd     vss      0        package_ground
 vgsel    gsel_in  0        {vdd}
 rgsel    gsel_in  gsel     50
 vrf      rf_in    0        dc 0 ac 1
 rsource  rf_in    rfin     50
-xlna     rfin     gsel     outp  outn  vdd  0  lna
+xlna     rfin     gsel     outp  outn  vdd  vss  lna
 vloadp   outp     loadp    0
 vloadn   outn     loadn    0
-xload    loadp    loadn    0     mixer_load
+xload    loadp    loadn    vss   mixer_load
 
 .control
 set num_threads=1

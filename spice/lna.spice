@@ -6,9 +6,19 @@
 
 .subckt lna RFIN GSEL OUTP OUTN VDD VSS
 
+* core, coils, transformer and decoupling
 xcore    gin  src  drn  OUTP OUTN GSEL VDD VSS  lna_core
-xlg      RFIN gin                               coil_gate
-xls      src  VSS                               coil_degen
+xlg      RFIN gate_coil                         coil_gate
+xls      src_coil  VSS                          coil_degen
 xtrans   drn  VDD  OUTP OUTN                    xfmr
+xdecap   VDD  VSS                               lna_decap
+
+* parasitics that the extraction leaves out
+* M1's distributed gate resistance, 64 fingers of 5 um contacted at both
+* ends: R_sheet W_f / (12 n L) = 48 * 5 / (12 * 64 * 0.15) = 2.1 ohm.
+* Magic extracts no inductance, so the source route from M1 to the coil is
+* an estimate, 150 um of wide metal at about 0.7 nH/mm.
+rgate    gate_coil  gin       2.1
+lroute   src        src_coil  0.1n
 
 .ends lna

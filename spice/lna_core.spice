@@ -8,7 +8,6 @@
 xstage   gin_s  src_s  drn_s  vbn vcas vsteer VDD VSS  lna_stage
 xsteer   GSEL   iref   vsteer VDD VSS                  lna_steer
 xbias    vbn    vcas   iref   VDD VSS                  lna_bias
-xdecap   VDD    VSS                                    lna_decap
 xtune    OUTP   OUTN                                   lna_tune
 
 * estimated wiring on the RF nets

@@ -3,6 +3,7 @@
 # gen_leaves.py   types out the stage, coil and decap schematics
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import sys
 
@@ -21,8 +22,9 @@ UNIT_FINGERS   = 6
 DRAIN_CAP_SIDE = 9.5
 BIAS_RES_L     = 20
 
-GATE_COIL      = ("10.3n", "10.53")
-DEGEN_COIL     = ("0.45n", "0.69")
+FREQUENCY      = 2.44e9
+GATE_COIL      = (10.0e-9, 15)
+DEGEN_COIL     = (0.3e-9, 10)
 
 BARE_CAPS      = 6
 DAMPED_CAPS    = 6
@@ -117,14 +119,16 @@ def lna_stage():
 
 # ---- coils -----------------------------------------------------------------
 
-def coil(cell, title, values, inductor_note, resistor_note):
+def coil(cell, title, values, inductor_note):
+    inductance, quality = values
+    resistance = 2 * math.pi * FREQUENCY * inductance / quality
     sheet = Sheet(f"{cell}.sch   {title}")
     sheet.port("A")
     sheet.port("B")
-    sheet.lumped("ind", "L1", 300, 0, "A", "WINDING", values[0])
-    sheet.text(inductor_note, 370, -10)
-    sheet.lumped("res", "R1", 300, 120, "WINDING", "B", values[1])
-    sheet.text(resistor_note, 370, 110)
+    sheet.lumped("ind", "L1", 300, 0, "A", "WINDING", f"{inductance * 1e9:.4g}n")
+    sheet.text(f"{inductance * 1e9:.4g} nH {inductor_note}", 370, -10)
+    sheet.lumped("res", "R1", 300, 120, "WINDING", "B", f"{resistance:.4g}")
+    sheet.text(f"{resistance:.4g} ohm, Q of {quality} at {FREQUENCY / 1e9:.2f} GHz", 370, 110)
     return sheet
 
 
@@ -157,11 +161,11 @@ def lna_decap():
 def main(folder):
     lna_stage().write(os.path.join(folder, "lna_stage.sch"))
     coil("coil_gate", "gate coil, lumped", GATE_COIL,
-         "10.3 nH with L_s and the input wiring tunes the input to 2.44 GHz",
-         "11.04 ohm, Q of 15 at 2.44 GHz").write(os.path.join(folder, "coil_gate.sch"))
+         "with L_s and the input wiring tunes the input to 2.44 GHz").write(
+        os.path.join(folder, "coil_gate.sch"))
     coil("coil_degen", "degeneration coil, lumped", DEGEN_COIL,
-         "0.45 nH sets the 50 ohm input resistance",
-         "0.69 ohm, Q of 10 at 2.44 GHz").write(os.path.join(folder, "coil_degen.sch"))
+         "with the source route and the ground bonds sets the 50 ohm input resistance").write(
+        os.path.join(folder, "coil_degen.sch"))
     lna_decap().write(os.path.join(folder, "lna_decap.sch"))
 
 

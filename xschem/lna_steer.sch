@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 720 280 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 720 250 0 1 {name=l16 lab=VSS}
 T {half of MI2P} 660 300 0 0 0.2 0.2 {}
 T {Replica leg} 1160 -300 0 0 0.3 0.3 {}
-T {Three copies of the VCAS branch (MC1 and RC1 in lna_bias) at the same current each,
+T {Two copies of the VCAS branch (MC1 and RC1 in lna_bias) at the same current each,
 so IREF settles at VCAS over every corner without touching it.} 1160 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MS1 W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=IREF}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l19 lab=leg_foot1}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 lab=VSS}
 T {same as MC1} 1160 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1200 250 0 0 {name=RS1 L=46 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1200 250 0 0 {name=RS1 L=32 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 220 0 1 {name=l21 lab=leg_foot1}
 C {devices/lab_pin.sym} 1200 280 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l23 lab=VSS}
@@ -73,25 +73,11 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l25 lab=IREF}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l26 lab=leg_foot2}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l27 lab=VSS}
 T {same as MC1} 1560 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1600 250 0 0 {name=RS2 L=46 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1600 250 0 0 {name=RS2 L=32 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 220 0 1 {name=l28 lab=leg_foot2}
 C {devices/lab_pin.sym} 1600 280 0 1 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 1580 250 0 0 {name=l30 lab=VSS}
 T {same as RC1} 1560 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MS3 W=4 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -30 0 1 {name=l31 lab=IREF}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l32 lab=IREF}
-C {devices/lab_pin.sym} 2020 30 0 1 {name=l33 lab=leg_foot3}
-C {devices/lab_pin.sym} 2020 0 0 1 {name=l34 lab=VSS}
-T {same as MC1} 1960 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2000 250 0 0 {name=RS3 L=46 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2000 220 0 1 {name=l35 lab=leg_foot3}
-C {devices/lab_pin.sym} 2000 280 0 1 {name=l36 lab=VSS}
-C {devices/lab_pin.sym} 1980 250 0 0 {name=l37 lab=VSS}
-T {same as RC1} 1960 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 500 0 0 {name=CR1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 470 0 1 {name=l38 lab=IREF}
 C {devices/lab_pin.sym} 1200 530 0 1 {name=l39 lab=VSS}
