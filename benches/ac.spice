@@ -28,7 +28,6 @@ let idd_design = 6.1e-3
 
 op
 let idd_hg = -i(vsupply)
-let m1_margin = v(xlna.xcore.xstage.casc) - v(xlna.xcore.src_s) - @m.xlna.xcore.xstage.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 echo "supply current at the operating point, high gain: $&idd_hg A"
 ac lin 168 2.40e9 2.4835e9
 let pload  = 0.5*real(v(outp)*conj(i(vloadp)) + v(outn)*conj(i(vloadn)))
@@ -97,7 +96,6 @@ else
   echo "peak_hg_ghz = $&ac2.peak_ghz"
 end
 echo "idd_op_hg_ma = $&idd_hg_ma"
-echo "m1_margin_v = $&op1.m1_margin"
 echo "idd_op_lg_ma = $&idd_lg_ma"
 .endc
 .end
