@@ -163,6 +163,14 @@ def margin_rows(results):
     return rows
 
 
+def least(rows):
+    """The saturated device with the least margin."""
+    saturated = [row for row in rows if not row[6]]
+    if not saturated:
+        raise BenchError("no device is meant to be saturated")
+    return min(saturated, key=lambda row: row[5])
+
+
 def write_table(path, rows):
     with open(path, "w") as handle:
         handle.write("leaf instance range vds vdsat margin_mv note\n")
@@ -202,17 +210,16 @@ def main():
         results, currents = read_log(text, parts)
         rows = margin_rows(results)
         write_table(workdir / "margins.txt", rows)
+        least(rows)
     except (BenchError, OSError) as error:
         print(f"margins: error: {error}", file=sys.stderr)
         return 1
 
-    saturated = [row for row in rows if not row[6]]
-    least = min(saturated, key=lambda row: row[5])
-    print(f"margin_least_mv = {least[5] * 1e3:.1f}")
+    print(f"margin_least_mv = {least(rows)[5] * 1e3:.1f}")
     print(f"idd_hg_ma = {currents['high'] * 1e3:.4f}")
     print(f"idd_lg_ma = {currents['low'] * 1e3:.4f}")
-    for leaf, instance, gain_range, vds, vdsat, margin, note in saturated:
-        if margin < 0.1:
+    for leaf, instance, gain_range, vds, vdsat, margin, note in rows:
+        if not note and margin < 0.1:
             print(f"under 100 mV: {leaf} {instance} {gain_range} gain, {margin * 1e3:.1f} mV")
     return 0
 
