@@ -30,11 +30,11 @@ op
 let idd_hg = -i(vsupply)
 echo "supply current at the operating point, high gain: $&idd_hg A"
 ac lin 168 2.40e9 2.4835e9
-let pload  = 0.5*real(v(outp)*conj(i(vloadp)) + v(outn)*conj(i(vloadn)))
+let pload  = 0.5*real((v(outp)-v(vss))*conj(i(vloadp)) + (v(outn)-v(vss))*conj(i(vloadn)))
 let gt_hg  = pload*8*50
 let s11_hg = db(2*v(rfin) - 1)
 ac lin 1001 2e9 3e9
-let pwide  = 0.5*real(v(outp)*conj(i(vloadp)) + v(outn)*conj(i(vloadn)))
+let pwide  = 0.5*real((v(outp)-v(vss))*conj(i(vloadp)) + (v(outn)-v(vss))*conj(i(vloadn)))
 let peak   = vecmax(pwide)
 let index  = 0
 let found  = 0
@@ -53,7 +53,7 @@ op
 let idd_lg = -i(vsupply)
 echo "supply current at the operating point, low gain: $&idd_lg A"
 ac lin 168 2.40e9 2.4835e9
-let pload  = 0.5*real(v(outp)*conj(i(vloadp)) + v(outn)*conj(i(vloadn)))
+let pload  = 0.5*real((v(outp)-v(vss))*conj(i(vloadp)) + (v(outn)-v(vss))*conj(i(vloadn)))
 let gt_lg  = pload*8*50
 let s11_lg = db(2*v(rfin) - 1)
 

@@ -27,8 +27,13 @@ xload    loadp    loadn    vss   mixer_load
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save outp outn i(vloadp) i(vloadn) xlna.xcore.vcas xlna.xcore.vsteer gsel
+save outp outn vss i(vloadp) i(vloadn) xlna.xcore.vcas xlna.xcore.vsteer gsel
 run
-wrdata function.txt outp outn i(vloadp) i(vloadn) xlna.xcore.vcas xlna.xcore.vsteer gsel
+
+* The mixer load returns to the die's VSS, behind the ground bonds, so its
+* voltages are taken from there.
+let outp_die = v(outp) - v(vss)
+let outn_die = v(outn) - v(vss)
+wrdata function.txt outp_die outn_die i(vloadp) i(vloadn) xlna.xcore.vcas xlna.xcore.vsteer gsel
 .endc
 .end

@@ -28,7 +28,7 @@ set wr_singlescale
 * high gain, then low gain
 op
 ac lin 301 1e9 4e9
-let gain_db = 10*log10(4*50*real(v(outp)*conj(i(vloadp)) + v(outn)*conj(i(vloadn))))
+let gain_db = 10*log10(4*50*real((v(outp)-v(vss))*conj(i(vloadp)) + (v(outn)-v(vss))*conj(i(vloadn))))
 let s11_db  = db(2*v(rfin) - 1)
 wrdata sweep_hg.txt gain_db s11_db
 let peak_hg = vecmax(gain_db)
@@ -36,7 +36,7 @@ echo "gain_peak_hg_db = $&peak_hg"
 alter vgsel dc = 0
 op
 ac lin 301 1e9 4e9
-let gain_db = 10*log10(4*50*real(v(outp)*conj(i(vloadp)) + v(outn)*conj(i(vloadn))))
+let gain_db = 10*log10(4*50*real((v(outp)-v(vss))*conj(i(vloadp)) + (v(outn)-v(vss))*conj(i(vloadn))))
 let s11_db  = db(2*v(rfin) - 1)
 wrdata sweep_lg.txt gain_db s11_db
 let peak_lg = vecmax(gain_db)
