@@ -12,11 +12,12 @@ PYTHON  := $(VENV)/bin/python
 VENVPATH = PATH=$(abspath $(VENV))/bin:$$PATH
 LEAVES  := lna_stage lna_steer lna_bias lna_decap lna_tune coil_gate coil_degen xfmr
 NETLIST := $(LEAVES:%=$(BUILD)/netlist/%.spice)
+CORE    := lna_stage lna_steer lna_bias lna_tune
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
-.PHONY: all help pdk netlists venv test signoff typical plots schematics layout margins crossings clean
+.PHONY: all help pdk netlists venv test signoff typical plots schematics layout layout-plot margins crossings clean
 all: netlists ## leaf netlists (the default target)
 
 help: ## list the targets
@@ -37,7 +38,11 @@ pdk: ## check that PDK_ROOT names the folder that holds sky130A
 
 # ---- leaf netlists from the schematics --------------------------------------
 
-netlists: $(NETLIST) ## netlist the leaf schematics into build/netlist/ with xschem
+netlists: $(NETLIST) $(BUILD)/netlist/lna_core.spice ## netlist the schematics into build/netlist/ with xschem
+
+# the drawn core's schematic for LVS: its four drawn leaves and itself
+$(BUILD)/netlist/lna_core.spice: $(CORE:%=$(BUILD)/netlist/%.spice) spice/lna_core.spice
+	cat $^ > $@
 
 $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc | pdk
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -92,6 +97,12 @@ layout: pdk ## drawn core in build/layout/ (lna_core.mag, lna_core.gds) by magic
 	@for file in lna_core.mag lna_core.gds; do \
 	  [ -s $(BUILD)/layout/$$file ] || { echo "magic wrote no $(BUILD)/layout/$$file" >&2; exit 1; }; \
 	done
+
+# KLayout's Python module is not in the project's environment: PYTHON_EXE
+# names a Python that has it
+layout-plot: layout ## layout PNG of the core from its GDS, committed as doc/layout.png
+	@[ -n "$${PYTHON_EXE:-}" ] || { echo "PYTHON_EXE is not set: name a Python with the klayout module" >&2; exit 1; }
+	$$PYTHON_EXE tools/layout_png.py $(BUILD)/layout/lna_core.gds doc/layout.png --cell lna_core
 
 margins: pdk netlists venv ## saturation margins of every device at the corners and crossings (doc/margins.rst)
 	@[ -f tools/margins.py ] || { echo "tools/margins.py is missing: the margins target has no script yet" >&2; exit 1; }

@@ -111,7 +111,7 @@ def transducer_gain(paths, source):
     if source.real <= 0 or source.imag >= 0:
         raise BenchError(f"source impedance {source:.4g} ohm is not a resistor with a capacitor")
     capacitance = -1 / (2 * math.pi * FREQ * source.imag)
-    deck = f"""* xfmr transducer gain into lna_tune and the mixer load
+    deck = f"""* xfmr transducer gain into the core's tuning capacitor and the mixer load
 .include {paths['SIGNOFF_HEADER']}
 .include {paths['SIGNOFF_NETLIST']}
 .include {paths['LOAD']}
@@ -122,7 +122,9 @@ vsource  emf     0       dc 0 ac 1
 rsource  emf     series  {source.real:.9g}
 csource  series  p1      {capacitance:.9g}
 xxfmr    p1      0       outp   outn  xfmr
-xtune    outp    outn    lna_tune
+
+* unpowered core: only C_t and its wiring load OUTP and OUTN
+xcore    0  0  0  outp  outn  0  0  0  lna_core
 
 * the load's own current, through 0 V ammeters
 vloadp   outp    loadp   0

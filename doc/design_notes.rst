@@ -95,3 +95,33 @@ edge. IREF is 117 uA at tt, which settles the output within 114 ns (tt) and
 
 A 100 ohm res_high_po_5p73 is only 0.5 um long, and its contacts make up
 most of the resistance. The mixer load uses res_generic_po, 2.0 by 4.033 um.
+
+11. Saturation margin of the PMOS mirrors
+=========================================
+
+At ss_hot and 1.62 V, MP4 and MP5 (W/L 160/4 and 480/4) kept 6 mV over
+VDSAT, and VCAS and VSTEER followed the supply at about 0.4 V/V. The mirrors
+were shortened to L = 2 um and widened to W = 320 um (MP1, MP2, MP4) and
+640 um (MP3, MP5), which roughly halves VDSAT at the same current. The
+replica pair MR1, MR2 went to 1/64 of M1 (5 um each) so that MR2 keeps its
+margin at ff_hot. The least margin of any saturated device is 116 mV (MN2
+at ss_cold), from ``make margins`` on the schematic.
+
+12. VCAS lowered for the mirrors' headroom
+==========================================
+
+MP4 and MP5 take their drain-source voltage from what VCAS and IREF leave of
+the supply. RC1 and the two steering replica resistors RS1, RS2 went from 46
+to 32 um (7.6 kohm), and the third replica leg was removed, which lowers VCAS
+from 1.37 to 1.22 V at tt and M1's drain to 0.34 V (schematic operating point
+of the power bench, which the bias nodesets repeat).
+
+13. Load power read against the die ground
+==========================================
+
+With the ground bonds in the benches, the die VSS moves by a few millivolts
+at 2.4 GHz. The ac and sweep decks read the load power from v(outp) and
+v(outn), which were referred to the board's ground, so the gain picked up the
+bond's voltage. Every deck now reads the load's voltages against the die VSS
+(``v(outp) - v(vss)``), and the function bench writes them as outp_die and
+outn_die for the tone measurement.

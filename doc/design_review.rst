@@ -131,3 +131,79 @@ The second reading of the plan gave the cases below.
      - The stability bench leaves the mixer load out. Port 2 alone terminates
        OUTP and OUTN.
      - Rows ``mu_hg`` and ``mu_lg``.
+
+The review of the first circuit, with operating-point tables at the five
+corners and perturbation runs of the benches' own decks, gave the cases
+below. Its findings 8 to 14 are rows 11 to 17 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - MP4 and MP5 (the VCAS and IREF mirrors) had 6 mV of saturation margin
+       at ss_hot and 1.62 V, and MR2 58 mV at ff_hot. VCAS and VSTEER then
+       followed the supply at about 0.4 V/V.
+     - serious
+     - The PMOS mirrors were lengthened to L = 2 um at the same current
+       density, and the replica pair MR1, MR2 was resized to 1/64 of M1.
+       Every saturated device now keeps 100 mV or more.
+     - ``make margins``, recorded in the saturation margins table at the
+       five corners and the eight crossings, misses included.
+   * - 12
+     - The source route and the VSS return were ideal, though they sit in
+       series with the degeneration coil. With 0.3 nH there the peak moved
+       to 2.494 GHz and low-gain S11 to -12.2 dB.
+     - serious
+     - Every bench holds a ground package model (two down-bonds of 0.5 nH
+       and 0.1 ohm in parallel, 0.25 nH and 0.05 ohm) and a source-route
+       estimate of 0.1 nH. L_g, L_s and C_d were retuned with them.
+     - Every row at every corner, with the ground model in every bench.
+   * - 13
+     - M1's distributed gate resistance is in neither the kit's model nor a
+       C-only extraction. Contacted at one end it is 8.4 ohm and adds
+       0.5 dB of noise figure.
+     - minor
+     - M1's gates are contacted at both ends in the layout. The estimate
+       R_sheet W_f / (12 n L) = 2.1 ohm is a series resistor at GIN in
+       ``lna``.
+     - Row ``nf_hg`` at every corner with the resistor in place.
+   * - 14
+     - A dead bias passed the power row, at 5.5e-06 mW.
+     - minor
+     - The power bench prints no power while the beta multiplier's branch
+       voltage is under half its design value of 0.09 V.
+     - Fault ``no_startup_power`` must fail ``power``.
+   * - 15
+     - The measurements written inside the decks (gain from load power, S11,
+       mu, the worst-point picks and the peak search) had no known-answer
+       test, so a swapped port or a factor of 2 would pass.
+     - minor
+     - Copies of the ac and stability decks with a matched and a mismatched
+       attenuator in place of the LNA.
+     - pytest ``tests/test_bench_decks.py``: gain, S11, mu and the picks
+       against their known values in both orders.
+   * - 16
+     - Figures in the notes disagreed with the runs (the gate coil's series
+       resistance, VCAS, the cascode node, M1's current and gm).
+     - minor
+     - ``xschem/gen_leaves.py`` types the coil resistances from L and Q, and
+       the operating figures in the schematics and notes were re-read from a
+       named run.
+     - The run named beside each figure in the design notes.
+   * - 17
+     - ``make typical`` returned 0 after a failed simulation, kept a broken
+       netlist after a failed build and gave a misleading message without
+       PDK_ROOT. ``balun design --freq 2.44`` printed nonsense with status 0.
+     - serious
+     - The Makefile runs its recipes under pipefail with
+       ``.DELETE_ON_ERROR``, checks PDK_ROOT plainly and lists its targets in
+       ``make help``. The transformer tool refuses a frequency outside 1 MHz
+       to 100 GHz and garbled input with a plain message.
+     - pytest ``tests/test_make.py`` (PDK_ROOT unset or wrong, a failing
+       recipe) and ``tests/test_balun.py`` (each refusal).

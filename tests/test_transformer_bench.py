@@ -16,13 +16,13 @@ from lnameas.wrdata import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
-NETLISTS = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("xfmr", "lna_tune")]
+NETLISTS = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("xfmr", "lna_core")]
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    """xfmr and lna_tune netlisted from their schematics, in one file."""
+    """xfmr and the core (its leaves and itself) netlisted from their schematics, in one file."""
     result = subprocess.run(["make", "-C", str(ROOT), *[str(path.relative_to(ROOT)) for path in NETLISTS]],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -131,7 +131,7 @@ def test_bench_without_environment_fails(tmp_path):
 
 
 def test_bench_with_missing_cell_fails(netlist, tmp_path):
-    # lna_tune left out: the gain deck cannot be read
+    # the core left out: the gain deck cannot be read
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n")
     partial = tmp_path / "partial.spice"
