@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 * typical values of the running bias, high gain
-.nodeset v(xlna.xcore.xbias.pgate)=1.28  v(xlna.xcore.xbias.ngate)=0.70
+.nodeset v(xlna.xcore.xbias_pgate)=1.28  v(xlna.xcore.xbias_ngate)=0.70
 .nodeset v(xlna.xcore.vbn)=0.84          v(xlna.xcore.vcas)=1.22
 .nodeset v(xlna.xcore.iref)=1.22         v(xlna.xcore.vsteer)=0
-.nodeset v(xlna.xcore.xstage.casc)=0.34  v(xlna.drn)={vdd}
+.nodeset v(xlna.xcore.xstage_casc)=0.34  v(xlna.drn)={vdd}

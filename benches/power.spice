@@ -23,13 +23,13 @@ xload    outp     outn     vss   mixer_load
 .control
 set num_threads=1
 let branch_design = 0.09
-save i(vsupply) vpin xlna.xcore.xbias.ksource
+save i(vsupply) vpin xlna.xcore.xbias_ksource
 run
 let supply_mw = -v(vpin)*i(vsupply)*1e3
 meas tran power_hg  avg supply_mw from=3u to=4u
 meas tran power_lg  avg supply_mw from=6u to=7u
-meas tran branch_hg avg xlna.xcore.xbias.ksource from=3u to=4u
-meas tran branch_lg avg xlna.xcore.xbias.ksource from=6u to=7u
+meas tran branch_hg avg xlna.xcore.xbias_ksource from=3u to=4u
+meas tran branch_lg avg xlna.xcore.xbias_ksource from=6u to=7u
 echo "branch_hg_v = $&branch_hg"
 echo "branch_lg_v = $&branch_lg"
 

@@ -36,11 +36,11 @@ xload_lg    outp_lg  outn_lg  vss_lg   mixer_load
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save xlna_hg.xcore.xbias.ksource xlna_hg.xcore.xstage.gate xlna_hg.xcore.vbn xlna_hg.xcore.vcas
-+    xlna_lg.xcore.xbias.ksource xlna_lg.xcore.xstage.gate xlna_lg.xcore.vbn xlna_lg.xcore.vcas
+save xlna_hg.xcore.xbias_ksource xlna_hg.xcore.xstage_gate xlna_hg.xcore.vbn xlna_hg.xcore.vcas
++    xlna_lg.xcore.xbias_ksource xlna_lg.xcore.xstage_gate xlna_lg.xcore.vbn xlna_lg.xcore.vcas
 +    xlna_lg.xcore.vsteer
 run
-wrdata startup_hg.txt xlna_hg.xcore.xbias.ksource xlna_hg.xcore.xstage.gate xlna_hg.xcore.vbn xlna_hg.xcore.vcas
-wrdata startup_lg.txt xlna_lg.xcore.xbias.ksource xlna_lg.xcore.xstage.gate xlna_lg.xcore.vbn xlna_lg.xcore.vcas xlna_lg.xcore.vsteer
+wrdata startup_hg.txt xlna_hg.xcore.xbias_ksource xlna_hg.xcore.xstage_gate xlna_hg.xcore.vbn xlna_hg.xcore.vcas
+wrdata startup_lg.txt xlna_lg.xcore.xbias_ksource xlna_lg.xcore.xstage_gate xlna_lg.xcore.vbn xlna_lg.xcore.vcas xlna_lg.xcore.vsteer
 .endc
 .end
