@@ -70,16 +70,18 @@ test: pdk venv netlists ## pytest: the transformer tool, the measurements, the M
 
 # grep exits 1 when it selects no line, which is no failure here; a failing
 # signoff sim fails the pipeline through pipefail
-typical: pdk netlists venv ## whole LNA at the typical corner: gain, step, S11, NF and power
+typical: pdk netlists venv layout ## whole LNA at the typical corner: gain, step, S11, NF and power
 	@for bench in ac noise power; do \
 	  $(VENVPATH) signoff sim signoff/lna.toml $$bench --corner tt --samples 0 \
 	    | { grep -v '^row ' || [ $$? -eq 1 ]; }; \
 	done
 
-signoff: pdk netlists venv ## the whole sign-off (signoff run signoff/lna.toml)
-	$(VENVPATH) signoff run signoff/lna.toml
+signoff: pdk netlists venv layout ## the whole sign-off of both configurations in signoff/
+	@status=0; for config in signoff/lna.toml signoff/lna_core.toml; do \
+	  $(VENVPATH) signoff run $$config || status=1; \
+	done; exit $$status
 
-plots: pdk netlists venv ## gain and S11 plot at tt, committed as doc/gain_tt.png
+plots: pdk netlists venv layout ## gain and S11 plot at tt, committed as doc/gain_tt.png
 	$(VENV)/bin/pip install -q -e '.[plot]'
 	$(VENVPATH) signoff sim signoff/lna.toml sweep --corner tt
 	$(PYTHON) doc/plots.py
@@ -108,7 +110,7 @@ margins: pdk netlists venv ## saturation margins of every device at the corners 
 	@[ -f tools/margins.py ] || { echo "tools/margins.py is missing: the margins target has no script yet" >&2; exit 1; }
 	$(VENVPATH) python3 tools/margins.py
 
-crossings: pdk netlists venv ## shortest benches at the crossing corners (doc/crossings.rst)
+crossings: pdk netlists venv layout ## shortest benches at the crossing corners (doc/crossings.rst)
 	@[ -f tools/crossings.py ] || { echo "tools/crossings.py is missing: the crossings target has no script yet" >&2; exit 1; }
 	$(VENVPATH) python3 tools/crossings.py
 

@@ -45,7 +45,9 @@ fingers, which gives 10.1 to 10.2 dB at tt.
 
 The 25 fF of estimated wiring on GIN lowered the input resonance, so the
 high-gain S11 was -14 dB and the peak sat at 2.40 GHz. L_g went from 10.8 to
-10.3 nH (S11 -18.6 dB, peak 2.448 GHz at tt).
+10.3 nH (S11 -18.6 dB, peak 2.448 GHz at tt). With the ground bonds and the
+source route in the benches it was 10.0 nH with L_s 0.3 nH, and note 14
+gives the values for the extracted core.
 
 5. Drain tuning against the input network
 =========================================
@@ -125,3 +127,15 @@ v(outn), which were referred to the board's ground, so the gain picked up the
 bond's voltage. Every deck now reads the load's voltages against the die VSS
 (``v(outp) - v(vss)``), and the function bench writes them as outp_die and
 outn_die for the tone measurement.
+
+14. Input match on the extracted core
+=====================================
+
+The extracted core adds the gate wiring that the schematic left out: 57 fF
+from M1's gate to VSS and 164 fF from GIN to the gate route, with the drain
+wiring beside it. With L_g 10.0 nH and L_s 0.3 nH the high-gain peak fell to
+2.335 GHz and the high-gain S11 to -9.3 dB. L_g went to 8.6 nH and L_s to
+0.35 nH; C_d stays at 9.5 um a side. At tt on the extracted core the peak is
+2.440 GHz, S11 -18.0 dB (high gain) and -16.9 dB (low gain), gain 18.0 dB,
+step 9.9 to 10.0 dB and mu 1.072 (run ``signoff sim signoff/lna.toml ac``
+and ``stability``, ``--corner tt --samples 0``, extracted).

@@ -111,10 +111,12 @@ The second reading of the plan gave the cases below.
        pass every row, because the benches join the leaves through the
        hand-written ``lna_core``.
      - serious
-     - ``lna_core`` is to be drawn as one cell with DRC and LVS on the
+     - ``lna_core`` is drawn as one Magic cell with DRC and LVS on the
        assembled layout, and its extracted netlist replaces the estimated
        wiring in the benches.
-     - Not built yet: listed in ``signoff/pending`` under the core layout.
+     - DRC and LVS of ``lna_core`` in both configurations; every row of
+       ``signoff/lna.toml`` on the extracted core; the planted fault
+       ``dump_on_drn`` (a dump finger's drain on DRN) fails LVS.
    * - 9
      - Start-up timed on the beta multiplier's current alone misses a bias
        voltage whose bypass charges slowly (80 pF from 20 uA is 4.4 us).
@@ -162,7 +164,8 @@ below. Its findings 8 to 14 are rows 11 to 17 here.
      - serious
      - Every bench holds a ground package model (two down-bonds of 0.5 nH
        and 0.1 ohm in parallel, 0.25 nH and 0.05 ohm) and a source-route
-       estimate of 0.1 nH. L_g, L_s and C_d were retuned with them.
+       estimate of 0.1 nH. L_g, L_s and C_d were retuned with them, and
+       again on the extracted core: L_g 8.6 nH, L_s 0.35 nH.
      - Every row at every corner, with the ground model in every bench.
    * - 13
      - M1's distributed gate resistance is in neither the kit's model nor a

@@ -205,6 +205,11 @@ proc ring {x1 y1 x2 y2 sides {well 0}} {
         sky130::subconn_guard_draw
     }
     units microns
+    ring_ties $x1 $y1 $x2 $y2 $sides
+}
+
+# Metal1 ties along the listed sides of a ring's centre line
+proc ring_ties {x1 y1 x2 y2 sides} {
     foreach side $sides {
         switch $side {
             left   { lassign [list $x1 $y1 $x1 $y2] lx1 ly1 lx2 ly2 }
@@ -846,25 +851,6 @@ proc bias_tap_line {contact diffusion x1 x2 y} {
     rect $contact   [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
 }
 
-# Metal1 ties along the listed sides of a ring's centre line, as ring
-# draws them
-proc bias_ties {x1 y1 x2 y2 sides} {
-    foreach side $sides {
-        switch $side {
-            left   { lassign [list $x1 $y1 $x1 $y2] lx1 ly1 lx2 ly2 }
-            right  { lassign [list $x2 $y1 $x2 $y2] lx1 ly1 lx2 ly2 }
-            bottom { lassign [list $x1 $y1 $x2 $y1] lx1 ly1 lx2 ly2 }
-            top    { lassign [list $x1 $y2 $x2 $y2] lx1 ly1 lx2 ly2 }
-        }
-        if {$lx1 == $lx2} {
-            rect viali  [expr {$lx1 - 0.085}] [expr {$ly1 + 0.35}] [expr {$lx1 + 0.085}] [expr {$ly2 - 0.35}]
-            rect metal1 [expr {$lx1 - 0.2}]   [expr {$ly1 + 0.29}] [expr {$lx1 + 0.2}]   [expr {$ly2 - 0.29}]
-        } else {
-            rect viali  [expr {$lx1 + 0.35}] [expr {$ly1 - 0.085}] [expr {$lx2 - 0.35}] [expr {$ly1 + 0.085}]
-            rect metal1 [expr {$lx1 + 0.29}] [expr {$ly1 - 0.2}]   [expr {$lx2 - 0.29}] [expr {$ly1 + 0.2}]
-        }
-    }
-}
 
 # Centre line of the guard ring that the generator drew round an instance,
 # which lies 0.265 um inside the instance's bounding box
@@ -1190,7 +1176,7 @@ proc lna_bias {} {
     }
 
     # R1's lower end and ring
-    bias_ties {*}[bias_guard R1] bottom
+    ring_ties {*}[bias_guard R1] bottom
     rect  metal1 [expr {$r1_x - 0.3}] $trunk_y1 [expr {$r1_x + 0.3}] [expr {$r1_y - $contact}]
     stack metal1 metal2 [expr {$r1_x - 0.3}] $trunk_y1 [expr {$r1_x + 0.3}] $trunk_y2
 
@@ -1244,8 +1230,8 @@ proc lna_bias {} {
     # Rings and RC1's right end to the spine
     set mc1_guard [bias_guard MC1]
     set rc1_guard [bias_guard RC1]
-    bias_ties {*}$mc1_guard left
-    bias_ties {*}$rc1_guard {left right}
+    ring_ties {*}$mc1_guard left
+    ring_ties {*}$rc1_guard {left right}
     rect metal1 $spine [expr {$mc1_y + 0.4}] [lindex $mc1_guard 0] [expr {$mc1_y + 0.9}]
     rect metal1 $spine [expr {$rc1_y - 0.3}] [lindex $rc1_guard 0] [expr {$rc1_y + 0.3}]
     rect metal1 [expr {$rc1_x + $ends}] [expr {$rc1_y - 0.4}] [lindex $rc1_guard 2] [expr {$rc1_y + 0.4}]
@@ -1258,7 +1244,7 @@ proc lna_bias {} {
     set params    [device_params $nmos w $finger_width l $replica_length nf 2]
     place MR $nmos $params $replica_x $replica_y
     set guard [bias_guard MR]
-    bias_ties {*}$guard {left right}
+    ring_ties {*}$guard {left right}
 
     # MR2 drain on the VBN band
     set y1    [expr {$replica_y + [dict get $slot_y VBN]}]
@@ -1299,7 +1285,7 @@ proc lna_bias {} {
     lassign $guard x1 y1 x2 y2
 
     # Source, body and ring to the array's dummy sheet
-    bias_ties {*}$guard {bottom right}
+    ring_ties {*}$guard {bottom right}
     rect metal1 [expr {$msu1_x - 0.21}] $y1 [expr {$msu1_x + 0.21}] [expr {$msu1_y - $ends}]
     rect metal1 [expr {$x2 - 0.35}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y1 + 0.4}]
     rect metal1 $x2 [expr {$msu1_y - 0.5}] [expr {$array_x - $ring_x}] [expr {$msu1_y + 0.5}]
@@ -1317,7 +1303,7 @@ proc lna_bias {} {
     place MSU2 $nmos $params $msu2_x $msu2_y
     set guard  [bias_guard MSU2]
     set source [strip_x $msu2_x $pair_length 1 0]
-    bias_ties {*}$guard left
+    ring_ties {*}$guard left
     rect metal1 [lindex $guard 0] [expr {$msu2_y - 0.5}] [expr {$source + 0.115}] [expr {$msu2_y + 0.5}]
     rect metal1 $spine [expr {$msu2_y - 0.3}] [lindex $guard 0] [expr {$msu2_y + 0.3}]
 
@@ -1342,7 +1328,7 @@ proc lna_bias {} {
     set source   [strip_x $mstart_x $pair_length 1 0]
     set drain    [strip_x $mstart_x $pair_length 1 1]
     set band_y   [expr {[lindex $rows 2] + [dict get $slot_y pgate]}]
-    bias_ties {*}$guard left
+    ring_ties {*}$guard left
     rect  metal1 [lindex $guard 0] [expr {$mstart_y - 0.3}] [expr {$source + 0.115}] [expr {$mstart_y + 0.3}]
     rect  metal1 $spine [expr {$mstart_y - 0.3}] [lindex $guard 0] [expr {$mstart_y + 0.3}]
     rect  metal1 [expr {$mstart_x - 0.145}] [expr {$mstart_y + 0.89}] [expr {$mstart_x + 0.145}] [expr {$mstart_y + 2.2}]

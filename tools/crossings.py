@@ -57,7 +57,7 @@ def limit_text(spec):
 
 def main():
     names = [corner["name"] for corner in load(CONFIG).get("corner", [])]
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--schematic", "--samples", "0",
+    command = ["signoff", "sim", CONFIG, *BENCHES, "--samples", "0",
                "--corner", ",".join(names), "--out", str(OUT.relative_to(ROOT))]
     print(" ".join(command))
     result = subprocess.run(command, cwd=ROOT)
@@ -81,7 +81,7 @@ def main():
              "=" * 22, "Corner crossings", "=" * 22, "",
              "The crossings below combine the ends of the process, supply, temperature",
              "and passive ranges in ways that the five corners of the specification do",
-             "not. Each was run once on the schematic by ``make crossings`` with the",
+             "not. Each was run once on the extracted core by ``make crossings`` with the",
              f"benches {', '.join(BENCHES)}.",
              "",
              "The crossings are defined as follows.",

@@ -8,11 +8,11 @@ T {coil_degen.sch   degeneration coil, lumped} 0 -260 0 0 0.4 0.4 {}
 T {typed out by gen_leaves.py, edit the script and run it again} 0 -220 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=A}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=B}
-C {devices/ind.sym} 300 0 0 0 {name=L1 value=0.3n m=1}
+C {devices/ind.sym} 300 0 0 0 {name=L1 value=0.35n m=1}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l1 lab=A}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l2 lab=WINDING}
-T {0.3 nH with the source route and the ground bonds sets the 50 ohm input resistance} 370 -10 0 0 0.2 0.2 {}
-C {devices/res.sym} 300 120 0 0 {name=R1 value=0.4599 m=1}
+T {0.35 nH with the source route and the ground bonds sets the 50 ohm input resistance} 370 -10 0 0 0.2 0.2 {}
+C {devices/res.sym} 300 120 0 0 {name=R1 value=0.5366 m=1}
 C {devices/lab_pin.sym} 300 90 0 1 {name=l3 lab=WINDING}
 C {devices/lab_pin.sym} 300 150 0 1 {name=l4 lab=B}
-T {0.4599 ohm, Q of 10 at 2.44 GHz} 370 110 0 0 0.2 0.2 {}
+T {0.5366 ohm, Q of 10 at 2.44 GHz} 370 110 0 0 0.2 0.2 {}

@@ -23,8 +23,8 @@ DRAIN_CAP_SIDE = 9.5
 BIAS_RES_L     = 20
 
 FREQUENCY      = 2.44e9
-GATE_COIL      = (10.0e-9, 15)
-DEGEN_COIL     = (0.3e-9, 10)
+GATE_COIL      = (8.6e-9, 15)
+DEGEN_COIL     = (0.35e-9, 10)
 
 BARE_CAPS      = 6
 DAMPED_CAPS    = 6

@@ -23,11 +23,16 @@ biases the input device and the cascodes. There is no trim.
                           |            cascode fingers                        |       P2        S2 -- OUTN
  GSEL ------------------- | lna_steer  GSEL buffer, VSTEER replica leg        | VDD --+
                           | lna_bias   beta multiplier, start-up, VBN, VCAS   |
-                          | lna_decap  190 pF, half of it damped              |
                           | lna_tune   C_t across OUTP and OUTN               | ----------------- OUTP, OUTN
                           +---------------------------------------------------+
-                            SRC --[coil_degen]-- VSS
+                            SRC --[coil_degen]-- VSS        VDD --[lna_decap]-- VSS
 ```
+
+The core `lna_core` (stage, steering, bias and tuning capacitor) is drawn as
+one Magic cell. The coils, the transformer and the decoupling `lna_decap`
+(190 pF, half of it damped) sit outside it at the top level and stay
+schematic: the coils and transformer as lumped models, the decoupling as kit
+MIM capacitors and resistors.
 
 ## 1. Pins
 
@@ -77,23 +82,60 @@ Verilog-A model row and the IIP3 stretch row are not built yet, and no layout
 exists yet, so no figure above is extracted. Open items are listed in
 `signoff/pending`, which CI prints.
 
-## 3. Set-up and use
+## 3. Assumptions
+
+The figures in section 2 hold under the assumptions below, which a user of
+the IP must meet or re-check. They are listed as the benches model them.
+
+| Item                  | Model in the benches                                                        |
+|-----------------------|-----------------------------------------------------------------------------|
+| Gate coil L_g         | lumped 8.6 nH with a series resistor for a Q of 15 at 2.44 GHz (8.79 ohm)   |
+| Degeneration coil L_s | lumped 0.35 nH with a Q of 10 at 2.44 GHz (0.54 ohm)                        |
+| Transformer           | two coupled lumped coils, Q of 10 at 2.44 GHz each, k = 0.75, no substrate  |
+| VDD package           | one bond wire, 1 nH and 0.2 ohm                                             |
+| VSS package           | two down-bonds of 0.5 nH and 0.1 ohm in parallel (0.25 nH, 0.05 ohm)        |
+| Source route          | 0.1 nH from M1's source to L_s (150 um of wide metal, not extracted)        |
+| M1 gate resistance    | 2.1 ohm at GIN, R_sheet W_f / (12 n L) for gates contacted at both ends     |
+| Mixer load            | 200 ohm differential with 0.1 pF, kit resistors and MIM capacitors          |
+| Input level           | -40 dBm available from 50 ohm in the function bench (small signal)          |
+| Resistor, capacitor   | high at the slow corners, low at the fast corners, typical at tt            |
+
+The extraction of the core gives capacitance only, no series resistance or
+inductance of the wiring; the gate resistance and source route above stand
+in for the two that matter. The coils, transformer and decoupling are not
+drawn: their layout, Q and coupling to the core are the user's.
+
+## 4. Set-up and use
 
 Two commands do all the set-up on a fresh machine with the tools below. They
-netlist the leaf schematics with xschem, make a Python environment in
-`build/venv` (numpy, scikit-rf, pytest) and run the job:
+netlist the leaf schematics with xschem, draw the core with Magic, make a
+Python environment in `build/venv` (numpy, scikit-rf, pytest) and run the
+job:
 
-    make typical     # whole LNA at the typical corner: gain, step, S11, NF and power
-    make test        # the tests of the transformer tool and the measurements
+    make typical     # whole LNA at the typical corner, extracted core: gain, step, S11, NF and power
+    make test        # the tests of the transformer tool, the measurements and the Makefile
 
-`make signoff` runs the whole sign-off, and `bash .ci/run` is what CI runs.
+`make help` lists every target. The ones below are the main ones.
 
-Required tools: ngspice, xschem, the SKY130 PDK in `$PDK_ROOT`, Python 3
-with venv, and `signoff`, the project's sign-off command. Only a run whose
-last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has
-every failing item on the pending list and is not signed off.
+| Target            | What it does                                                                  |
+|-------------------|-------------------------------------------------------------------------------|
+| `make layout`     | draws the core with `layout/lna_core.tcl` into `build/layout/` (MAG and GDS)  |
+| `make signoff`    | `signoff run` on both configurations, `signoff/lna.toml` and `signoff/lna_core.toml` |
+| `make margins`    | saturation margin of every saturated device at the corners and crossings, written to `doc/margins.rst` |
+| `make crossings`  | the short benches at the corner crossings, written to `doc/crossings.rst`     |
+| `make plots`      | the gain and S11 plot of section 2                                            |
+| `make layout-plot`| the layout PNG of section 2, with `PYTHON_EXE` naming a Python with KLayout's module |
 
-## 4. Layout of the repository
+`bash .ci/run` is what CI runs: the build, the tests, and `signoff run` on
+each configuration in `signoff/`.
+
+Required tools: ngspice, xschem, Magic, netgen, KLayout, the SKY130 PDK in
+`$PDK_ROOT`, Python 3 with venv, and `signoff`, the project's sign-off
+command. Only a run whose last line is SIGNOFF PASS is signed off. A run
+that ends SIGNOFF OPEN has every failing item on the pending list and is not
+signed off.
+
+## 5. Layout of the repository
 
 The table below lists where each part is kept.
 
@@ -101,12 +143,14 @@ The table below lists where each part is kept.
 |-------------|---------------------------------------------------------------------------|
 | `xschem/`   | leaf schematics; `gen_leaves.py` types out the stage, coil and decoupling sheets |
 | `spice/`    | hand-written levels above the leaves: `lna_core`, `lna`                   |
+| `layout/`   | Magic Tcl script that draws the core `lna_core` from the kit's generators |
+| `tools/`    | margins, crossings and layout-plot scripts                                |
 | `benches/`  | ngspice testbenches, the mixer load and package fixtures, the transformer bench |
 | `balun/`    | transformer tool: parameter extraction, G_Tmax, optimum source, load and C_t |
 | `lnameas/`  | measurements used by the benches: start-up time, NF, tone gain, noise shares |
 | `signoff/`  | sign-off configuration, the locked limits, the pending list               |
 | `tests/`    | pytest cases, test inputs and planted faults                              |
-| `doc/`      | design review findings and design notes                                   |
+| `doc/`      | design review findings, design notes, margins and crossings tables, plots |
 
 The transformer tool prints the design values of the matching network:
 
