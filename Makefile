@@ -17,7 +17,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
-.PHONY: all help pdk netlists venv test signoff typical plots schematics layout layout-plot margins crossings clean
+.PHONY: all help pdk netlists venv test signoff typical plots schematics layout layout-plot pex margins crossings clean
 all: netlists ## leaf netlists (the default target)
 
 help: ## list the targets
@@ -70,18 +70,18 @@ test: pdk venv netlists ## pytest: the transformer tool, the measurements, the M
 
 # grep exits 1 when it selects no line, which is no failure here; a failing
 # signoff sim fails the pipeline through pipefail
-typical: pdk netlists venv layout ## whole LNA at the typical corner: gain, step, S11, NF and power
+typical: pdk netlists venv pex ## whole LNA at the typical corner: gain, step, S11, NF and power
 	@for bench in ac noise power; do \
 	  $(VENVPATH) signoff sim signoff/lna.toml $$bench --corner tt --samples 0 \
 	    | { grep -v '^row ' || [ $$? -eq 1 ]; }; \
 	done
 
-signoff: pdk netlists venv layout ## the whole sign-off of both configurations in signoff/
+signoff: pdk netlists venv pex ## the whole sign-off of both configurations in signoff/
 	@status=0; for config in signoff/lna.toml signoff/lna_core.toml; do \
 	  $(VENVPATH) signoff run $$config || status=1; \
 	done; exit $$status
 
-plots: pdk netlists venv layout ## gain and S11 plot at tt, committed as doc/gain_tt.png
+plots: pdk netlists venv pex ## gain and S11 plot at tt, committed as doc/gain_tt.png
 	$(VENV)/bin/pip install -q -e '.[plot]'
 	$(VENVPATH) signoff sim signoff/lna.toml sweep --corner tt
 	$(PYTHON) doc/plots.py
@@ -100,6 +100,13 @@ layout: pdk ## drawn core in build/layout/ (lna_core.mag, lna_core.gds) by magic
 	  [ -s $(BUILD)/layout/$$file ] || { echo "magic wrote no $(BUILD)/layout/$$file" >&2; exit 1; }; \
 	done
 
+# signoff's own extraction of the core, then its parallel fingers merged into
+# devices with m, which simulate about twenty times faster with the same nets
+# and wiring; signoff/lna.toml names the result as the core's extracted view
+pex: netlists layout ## extracted core for the benches in build/pex/ (signoff extract, fingers merged)
+	signoff extract signoff/lna_core.toml lna_core
+	python3 tools/merge_parallel.py $(BUILD)/extracted/lna_core.spice -o $(BUILD)/pex/lna_core.spice
+
 # KLayout's Python module is not in the project's environment: PYTHON_EXE
 # names a Python that has it
 layout-plot: layout ## layout PNG of the core from its GDS, committed as doc/layout.png
@@ -110,7 +117,7 @@ margins: pdk netlists venv ## saturation margins of every device at the corners 
 	@[ -f tools/margins.py ] || { echo "tools/margins.py is missing: the margins target has no script yet" >&2; exit 1; }
 	$(VENVPATH) python3 tools/margins.py
 
-crossings: pdk netlists venv layout ## shortest benches at the crossing corners (doc/crossings.rst)
+crossings: pdk netlists venv pex ## shortest benches at the crossing corners (doc/crossings.rst)
 	@[ -f tools/crossings.py ] || { echo "tools/crossings.py is missing: the crossings target has no script yet" >&2; exit 1; }
 	$(VENVPATH) python3 tools/crossings.py
 

@@ -67,9 +67,24 @@ def complex_at(table, name):
     return complex(table.column(f"{name}_re")[0], table.column(f"{name}_im")[0])
 
 
+def one_point(table, saves, columns):
+    """Control block: one ac point at FREQ, each (name, expression) written to
+    TABLE.txt as the columns name_re and name_im."""
+    lines = [".control", "set wr_vecnames", "set wr_singlescale",
+             "save " + " ".join(saves), f"ac lin 1 {FREQ:.6e} {FREQ:.6e}"]
+    names = []
+    for name, expression in columns:
+        lines += [f"let {name}_re = real({expression})", f"let {name}_im = imag({expression})"]
+        names += [f"{name}_re", f"{name}_im"]
+    lines += [f"wrdata {table}.txt " + " ".join(names), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 # ---- Z-parameters of xfmr ----------------------------------------------------------
 
 def z_parameters(paths):
+    control = one_point("zparams", ["p1a", "s1a", "p1b", "s1b"],
+                        [("z11", "v(p1a)"), ("z12", "v(p1b)"), ("z21", "v(s1a)"), ("z22", "v(s1b)")])
     deck = f"""* xfmr Z-parameters by current injection at each port
 .include {paths['SIGNOFF_HEADER']}
 .include {paths['SIGNOFF_NETLIST']}
@@ -83,23 +98,7 @@ xport1  p1a  0  s1a  0  xfmr
 iport2  0  s1b  dc 0 ac 1
 xport2  p1b  0  s1b  0  xfmr
 
-.control
-set wr_vecnames
-set wr_singlescale
-save p1a s1a p1b s1b
-ac lin 1 {FREQ:.6e} {FREQ:.6e}
-let z11_re = real(v(p1a))
-let z11_im = imag(v(p1a))
-let z21_re = real(v(s1a))
-let z21_im = imag(v(s1a))
-let z12_re = real(v(p1b))
-let z12_im = imag(v(p1b))
-let z22_re = real(v(s1b))
-let z22_im = imag(v(s1b))
-wrdata zparams.txt z11_re z11_im z12_re z12_im z21_re z21_im z22_re z22_im
-.endc
-.end
-"""
+{control}"""
     table = simulate(paths["SIGNOFF_DIR"], "zparams", deck)
     return [[complex_at(table, "z11"), complex_at(table, "z12")],
             [complex_at(table, "z21"), complex_at(table, "z22")]]
@@ -111,6 +110,8 @@ def transducer_gain(paths, source):
     if source.real <= 0 or source.imag >= 0:
         raise BenchError(f"source impedance {source:.4g} ohm is not a resistor with a capacitor")
     capacitance = -1 / (2 * math.pi * FREQ * source.imag)
+    control = one_point("gt", ["loadp", "loadn", "vloadp#branch", "vloadn#branch"],
+                        [("vp", "v(loadp)"), ("vn", "v(loadn)"), ("ip", "i(vloadp)"), ("in", "i(vloadn)")])
     deck = f"""* xfmr transducer gain into the core's tuning capacitor and the mixer load
 .include {paths['SIGNOFF_HEADER']}
 .include {paths['SIGNOFF_NETLIST']}
@@ -131,23 +132,7 @@ vloadp   outp    loadp   0
 vloadn   outn    loadn   0
 xload    loadp   loadn   0      mixer_load
 
-.control
-set wr_vecnames
-set wr_singlescale
-save loadp loadn vloadp#branch vloadn#branch
-ac lin 1 {FREQ:.6e} {FREQ:.6e}
-let vp_re = real(v(loadp))
-let vp_im = imag(v(loadp))
-let vn_re = real(v(loadn))
-let vn_im = imag(v(loadn))
-let ip_re = real(i(vloadp))
-let ip_im = imag(i(vloadp))
-let in_re = real(i(vloadn))
-let in_im = imag(i(vloadn))
-wrdata gt.txt vp_re vp_im vn_re vn_im ip_re ip_im in_re in_im
-.endc
-.end
-"""
+{control}"""
     table = simulate(paths["SIGNOFF_DIR"], "gt", deck)
     power = 0.0
     for side in ("p", "n"):

@@ -139,3 +139,19 @@ wiring beside it. With L_g 10.0 nH and L_s 0.3 nH the high-gain peak fell to
 2.440 GHz, S11 -18.0 dB (high gain) and -16.9 dB (low gain), gain 18.0 dB,
 step 9.9 to 10.0 dB and mu 1.072 (run ``signoff sim signoff/lna.toml ac``
 and ``stability``, ``--corner tt --samples 0``, extracted).
+
+15. Transient benches on the extracted core
+===========================================
+
+Magic writes each finger of the extracted core as its own transistor: 759
+MOS lines, 480 of them in the PMOS mirrors of the bias (W/L 5/2 each). The
+function bench (3.8 us at 8 ps steps) then ran about 45 minutes on one core
+and was stopped at its 25-minute limit in ``signoff run signoff/lna.toml``;
+a 50 ns piece took 37 s. ``make pex`` now takes signoff's extraction and
+merges the fingers that share their four nets, model, W and L into one
+device with ``m`` and the kit's ``mult`` (``tools/merge_parallel.py``),
+averaging their junction areas, so the wiring capacitors and nets stay as
+extracted. The 50 ns piece takes 1.9 s with the same 6258 time points, the
+operating point agrees to every printed digit, and the ac bench at tt gives
+the figures of note 14 unchanged. signoff matches this netlist to the
+schematic and to its own extraction's capacitance.

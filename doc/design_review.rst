@@ -114,9 +114,11 @@ The second reading of the plan gave the cases below.
      - ``lna_core`` is drawn as one Magic cell with DRC and LVS on the
        assembled layout, and its extracted netlist replaces the estimated
        wiring in the benches.
-     - DRC and LVS of ``lna_core`` in both configurations; every row of
-       ``signoff/lna.toml`` on the extracted core; the planted fault
-       ``dump_on_drn`` (a dump finger's drain on DRN) fails LVS.
+     - DRC and LVS of ``lna_core`` in ``signoff/lna_core.toml``; in
+       ``signoff/lna.toml`` the extracted netlist (fingers merged by
+       ``make pex``) is matched to the schematic, and every row runs on it;
+       the planted fault ``dump_on_drn`` (a dump finger's drain on DRN)
+       fails LVS.
    * - 9
      - Start-up timed on the beta multiplier's current alone misses a bias
        voltage whose bypass charges slowly (80 pF from 20 uA is 4.4 us).

@@ -33,7 +33,7 @@ def main():
     gain.set_ylabel("transducer gain (dB)")
     match.set_ylabel("S11 (dB)")
     match.set_xlabel("frequency (GHz)")
-    gain.set_title("Schematic, tt, 1.80 V, 27 C (sweep bench, made by doc/plots.py)", fontsize=9)
+    gain.set_title("Extracted core, tt, 1.80 V, 27 C (sweep bench, made by doc/plots.py)", fontsize=9)
     figure.tight_layout()
     figure.savefig("doc/gain_tt.png", dpi=80)
 

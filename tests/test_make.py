@@ -25,10 +25,10 @@ NO_KIT = "PDK_ROOT is not set: point it at the folder that holds sky130A"
 
 # the targets of the design review; make help must name each
 TARGETS = ["all", "netlists", "venv", "test", "signoff", "typical", "plots", "schematics", "clean",
-           "layout", "margins", "crossings", "help"]
+           "layout", "pex", "margins", "crossings", "help"]
 # every target that netlists, simulates or draws
 NEED_KIT = ["build/netlist/lna_stage.spice", "netlists", "all", "test", "typical", "signoff",
-            "plots", "layout", "margins", "crossings"]
+            "plots", "layout", "pex", "margins", "crossings"]
 
 
 def make(tree, *arguments, env=None, kit=None):
@@ -84,8 +84,35 @@ def built(tree, tmp_path):
     os.utime(done, (now, now))
     bin_ = tmp_path / "bin"
     bin_.mkdir()
+    script(bin_ / "magic", DRAWING_MAGIC)
+    script(bin_ / "signoff", FAKE_SIGNOFF)
     return {"tree": tree, "bin": bin_,
             "env": {"PATH": f"{bin_}:{os.environ['PATH']}", "HOME": str(tmp_path / "home")}}
+
+
+# stand-in for magic that draws: writes the core's MAG and GDS
+DRAWING_MAGIC = """#!/bin/bash
+mkdir -p build/layout
+echo magic > build/layout/lna_core.mag
+echo magic > build/layout/lna_core.gds
+"""
+
+# stand-in for signoff: extract writes two fingers of one device, or $FAKE_EXTRACTED,
+# and exits with $FAKE_EXTRACT_RC; sim logs its bench, prints a row and a remark and
+# exits with $FAKE_RC
+FAKE_SIGNOFF = """#!/bin/bash
+if [ "$1" = extract ]; then
+  mkdir -p build/extracted
+  printf '%b' "${FAKE_EXTRACTED:-.subckt lna_core d g s b\\n\
+X1 d g s b sky130_fd_pr__nfet_01v8 w=5 l=0.15\\nX2 s g d b sky130_fd_pr__nfet_01v8 w=5 l=0.15\\n\
+.ends lna_core\\n}" > build/extracted/lna_core.spice
+  exit ${FAKE_EXTRACT_RC:-0}
+fi
+echo "$3" >> "${FAKE_LOG:-/dev/null}"
+echo "row 1 2 3"
+[ "${FAKE_QUIET:-}" ] || echo "bench $3: remark"
+exit ${FAKE_RC:-0}
+"""
 
 
 # ---- make help ------------------------------------------------------------------------
@@ -179,17 +206,7 @@ def test_good_netlist_is_kept(built, kit):
 
 # ---- make typical fails when a simulation fails -----------------------------------------
 
-FAKE_SIGNOFF = """#!/bin/bash
-# stand-in for signoff: logs its bench, prints a row and a remark, exits with $FAKE_RC
-echo "$3" >> "$FAKE_LOG"
-echo "row 1 2 3"
-[ "${FAKE_QUIET:-}" ] || echo "bench $3: remark"
-exit ${FAKE_RC:-0}
-"""
-
-
 def test_typical_fails_when_signoff_sim_fails(built, kit, tmp_path):
-    script(built["bin"] / "signoff", FAKE_SIGNOFF)
     log = tmp_path / "benches.log"
     result = make(built["tree"], "typical", kit=kit,
                   env={**built["env"], "FAKE_RC": "3", "FAKE_LOG": str(log)})
@@ -202,7 +219,6 @@ def test_typical_fails_when_signoff_sim_fails(built, kit, tmp_path):
 @pytest.mark.parametrize("quiet", ["", "1"])
 def test_typical_passes_when_signoff_sim_passes(built, kit, tmp_path, quiet):
     # with only row lines, grep selects nothing: that alone is no failure
-    script(built["bin"] / "signoff", FAKE_SIGNOFF)
     log = tmp_path / "benches.log"
     result = make(built["tree"], "typical", kit=kit,
                   env={**built["env"], "FAKE_QUIET": quiet, "FAKE_LOG": str(log)})
@@ -261,3 +277,27 @@ def test_layout_runs_magic_with_the_kit(built, kit, tmp_path, writes, message):
     else:
         assert result.returncode != 0
         assert message in result.stderr
+
+
+# ---- pex: signoff's extraction with the fingers merged ------------------------------------
+
+def test_pex_merges_the_extracted_fingers(built, kit):
+    result = make(built["tree"], "pex", kit=kit, env=built["env"])
+    assert result.returncode == 0, result.stdout + result.stderr
+    merged = (built["tree"] / "build" / "pex" / "lna_core.spice").read_text()
+    assert "m=2 mult=2" in merged
+    assert "X2" not in merged
+
+
+def test_pex_fails_when_extraction_fails(built, kit):
+    result = make(built["tree"], "pex", kit=kit, env={**built["env"], "FAKE_EXTRACT_RC": "2"})
+    assert result.returncode != 0
+    assert not (built["tree"] / "build" / "pex" / "lna_core.spice").exists()
+
+
+def test_pex_fails_when_the_netlist_is_garbled(built, kit):
+    garbled = ".subckt lna_core d g s b\\nX1 d g s b sky130_fd_pr__nfet_01v8 w=5 l\\n.ends lna_core\\n"
+    result = make(built["tree"], "pex", kit=kit, env={**built["env"], "FAKE_EXTRACTED": garbled})
+    assert result.returncode != 0
+    assert "merge_parallel:" in result.stderr and "not name=value" in result.stderr
+    assert not (built["tree"] / "build" / "pex" / "lna_core.spice").exists()

@@ -48,39 +48,72 @@ The top cell `lna` (`spice/lna.spice`) has the pins below.
 
 ## 2. Results
 
-The table below was made by `signoff run signoff/lna.toml` on the schematic
-(leaf netlists with junction areas and estimated wiring, no layout extracted),
-at the five corners of the specification: tt (27 C, 1.80 V), ss_cold (-40 C,
-1.62 V), ss_hot (105 C, 1.62 V), ff_cold (-40 C, 1.98 V) and ff_hot (105 C,
-1.98 V). It is taken from the run's `spec/table.md`. Typical is the tt corner,
-worst is the worst corner or mismatch seed.
+The table below was made by `signoff run signoff/lna.toml` with the core
+extracted: Magic's netlist of the drawn `lna_core` with its wiring
+capacitance, the coils and transformer as lumped models and `lna_decap` as
+its schematic. It covers the five corners of the specification, tt (27 C,
+1.80 V), ss_cold (-40 C, 1.62 V), ss_hot (105 C, 1.62 V), ff_cold (-40 C,
+1.98 V) and ff_hot (105 C, 1.98 V), and 30 mismatch seeds at tt. It is taken
+from the run's `spec/table.md`. Typical is the tt corner, worst is the worst
+corner or mismatch seed. signoff labels these rows "met on the schematic"
+because the coils, transformer and decoupling have no layout.
 
 | Figure                                             | Limit         | Typical  | Worst    | Where     |
 |----------------------------------------------------|---------------|----------|----------|-----------|
-| High-gain transducer gain, transient, 2.44 GHz (dB)| 8 or more     | 17.98    | 17.38    | ff_hot    |
-| High-gain transducer gain, band (dB)               | 8 or more     | 17.96    | 17.34    | ff_hot    |
-| Gain step, band (dB)                               | 8 to 12       | 10.08 to 10.23 | 9.98 to 10.23 | corners |
-| Gain step, 30 mismatch seeds (dB)                  | 8 to 12       |          | 9.58 to 10.83 | tt    |
-| S11, high gain (dB)                                | -8 or less    | -18.6    | -17.7    | ss_cold   |
-| S11, low gain (dB)                                 | -8 or less    | -18.9    | -15.3    | ff_cold   |
-| Noise figure, high gain (dB)                       | 4.5 or less   | 1.69     | 2.11     | ss_hot    |
-| Least mu, 0.1 to 10 GHz, high gain                 | above 1       | 1.096    | 1.077    | ss_hot    |
-| Least mu, 0.1 to 10 GHz, low gain                  | above 1       | 1.134    | 1.080    | ss_hot    |
-| Bias start-up after VDD reaches 1.62 V (us)        | 2 or less     | 0.54     | 1.07     | ff_hot, 100 us ramp |
-| Transformer G_T less G_Tmax, 2.44 GHz (dB)         | within 0.5    | 0.00     | -0.10    | ss_hot    |
-| Supply power, either range (mW)                    | 16 or less    | 10.59    |          | tt only   |
-| High-gain peak frequency (GHz)                     | in the band   | 2.448    |          | tt only   |
+| High-gain transducer gain, transient, 2.44 GHz (dB)| 8 or more     | 18.03    | 17.40    | ff_hot    |
+| High-gain transducer gain, band (dB)               | 8 or more     | 18.01    | 17.35    | ff_hot    |
+| Gain step, band (dB)                               | 8 to 12       | 9.87 to 9.98 | 9.75 to 10.03 | corners |
+| Gain step, 30 mismatch seeds (dB)                  | 8 to 12       |          | 9.34 to 10.89 | tt    |
+| S11, high gain (dB)                                | -8 or less    | -18.0    | -16.4    | ff_cold   |
+| S11, low gain (dB)                                 | -8 or less    | -16.9    | -14.2    | ff_cold   |
+| Noise figure, high gain (dB)                       | 4.5 or less   | 1.71     | 2.18     | ss_hot    |
+| Least mu, 0.1 to 10 GHz, high gain                 | above 1       | 1.072    | 1.050    | ss_hot    |
+| Least mu, 0.1 to 10 GHz, low gain                  | above 1       | 1.083    | 1.054    | ss_hot    |
+| Bias start-up after VDD reaches 1.62 V (us)        | 2 or less     | 0.59     | 0.75     | ss_hot, 1 us ramp |
+| Transformer G_T less G_Tmax, 2.44 GHz (dB)         | within 0.5    | 0.00     | -0.14    | ss_hot    |
+| Supply power, either range (mW)                    | 16 or less    | 11.13    |          | tt only   |
+| High-gain peak frequency (GHz)                     | in the band   | 2.440    |          | tt only   |
+| Core area (um2)                                    |               | 42434    |          | drawn     |
+
+Every row is met at every corner and seed. The same rows at eight corner
+crossings are in `doc/crossings.rst` (`make crossings`, extracted core); only
+the peak frequency, held at tt, leaves the band there. The noise figure
+includes the noise of the mixer load's own resistors.
+
+The coils were retuned for the extracted core, so the schematic alone (no
+wiring capacitance) is no longer matched. The table below compares the two
+at tt. The schematic column was made by `signoff sim signoff/lna.toml BENCH
+--schematic --corner tt --samples 0` for the benches ac, noise and
+stability. The function bench stopped on the schematic with "Timestep too
+small" at the 3.5 us GSEL edge, and the power bench probes the extracted
+core's flat net names, so neither is in the schematic column.
+
+| Figure at tt                      | Schematic | Extracted |
+|-----------------------------------|-----------|-----------|
+| High-gain gain, band (dB)         | 17.79     | 18.01     |
+| Gain step, band (dB)              | 10.33 to 10.42 | 9.87 to 9.98 |
+| S11, high gain (dB)               | -11.4     | -18.0     |
+| S11, low gain (dB)                | -8.6      | -16.9     |
+| High-gain peak (GHz)              | 2.585     | 2.440     |
+| Noise figure, high gain (dB)      | 1.68      | 1.71      |
+| Least mu, high gain               | 1.084     | 1.072     |
+| Least mu, low gain                | 1.132     | 1.083     |
 
 The plot below shows the transducer gain and S11 of both ranges from 1 to
-4 GHz. It was made by `make plots` (the sweep bench at tt, schematic, drawn by
-`doc/plots.py`). The band is shaded.
+4 GHz. It was made by `make plots` (the sweep bench at tt, extracted core,
+drawn by `doc/plots.py`). The band is shaded.
 
 ![Gain and S11 at tt](doc/gain_tt.png)
 
-The noise figure includes the noise of the mixer load's own resistors. The
-Verilog-A model row and the IIP3 stretch row are not built yet, and no layout
-exists yet, so no figure above is extracted. Open items are listed in
-`signoff/pending`, which CI prints.
+The drawn core is shown below (`make layout-plot`, from the GDS that
+`layout/lna_core.tcl` writes). It passes DRC and LVS in `signoff run
+signoff/lna_core.toml`.
+
+![Layout of lna_core](doc/layout.png)
+
+The Verilog-A model row and the IIP3 stretch row are not built yet, and the
+core's own row in `signoff/lna_core.toml` stays open while `lna_decap` has
+no layout. Open items are listed in `signoff/pending`, which CI prints.
 
 ## 3. Assumptions
 
@@ -102,7 +135,9 @@ the IP must meet or re-check. They are listed as the benches model them.
 
 The extraction of the core gives capacitance only, no series resistance or
 inductance of the wiring; the gate resistance and source route above stand
-in for the two that matter. The coils, transformer and decoupling are not
+in for the two that matter. Its parallel fingers are merged into devices with
+`m` for the benches, which keeps every net and capacitor ("LNA design notes",
+note 15). The coils, transformer and decoupling are not
 drawn: their layout, Q and coupling to the core are the user's.
 
 ## 4. Set-up and use
@@ -120,6 +155,7 @@ job:
 | Target            | What it does                                                                  |
 |-------------------|-------------------------------------------------------------------------------|
 | `make layout`     | draws the core with `layout/lna_core.tcl` into `build/layout/` (MAG and GDS)  |
+| `make pex`        | the core's extracted netlist for the benches: `signoff extract`, then `tools/merge_parallel.py` merges the parallel fingers into devices with `m` (`build/pex/`) |
 | `make signoff`    | `signoff run` on both configurations, `signoff/lna.toml` and `signoff/lna_core.toml` |
 | `make margins`    | saturation margin of every saturated device at the corners and crossings, written to `doc/margins.rst` |
 | `make crossings`  | the short benches at the corner crossings, written to `doc/crossings.rst`     |
@@ -144,7 +180,7 @@ The table below lists where each part is kept.
 | `xschem/`   | leaf schematics; `gen_leaves.py` types out the stage, coil and decoupling sheets |
 | `spice/`    | hand-written levels above the leaves: `lna_core`, `lna`                   |
 | `layout/`   | Magic Tcl script that draws the core `lna_core` from the kit's generators |
-| `tools/`    | margins, crossings and layout-plot scripts                                |
+| `tools/`    | margins, crossings, finger-merging and layout-plot scripts                |
 | `benches/`  | ngspice testbenches, the mixer load and package fixtures, the transformer bench |
 | `balun/`    | transformer tool: parameter extraction, G_Tmax, optimum source, load and C_t |
 | `lnameas/`  | measurements used by the benches: start-up time, NF, tone gain, noise shares |
