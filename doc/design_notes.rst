@@ -155,3 +155,20 @@ extracted. The 50 ns piece takes 1.9 s with the same 6258 time points, the
 operating point agrees to every printed digit, and the ac bench at tt gives
 the figures of note 14 unchanged. signoff matches this netlist to the
 schematic and to its own extraction's capacitance.
+
+16. The core's own sign-off without lna_decap's layout
+======================================================
+
+``signoff/lna_core.toml`` judges the drawn core alone. With ``lna_decap``
+listed as a library cell, signoff held its gain row to the schematic,
+because the bench holds a block with no layout, and the row stayed pending
+though it was met. The decoupling is now a lumped model in that
+configuration (``benches/decap_lumped.spice``): 94.8 pF bare beside 6.31 ohm
+in series with 94.8 pF, the design values of the schematic's banks. Its
+impedance at tt is 84.0, 2.21 and 0.657 ohm at 10 MHz, 631 MHz and 2.51 GHz
+against 82.8, 2.18 and 0.648 ohm for the kit devices
+(``tests/test_decap_lumped.py``). The gain row then runs on the extracted
+core and gives 17.35 dB at ff_hot and 18.01 dB at tt, the figures of
+``signoff/lna.toml`` with the kit decoupling (run ``signoff run
+signoff/lna_core.toml``, extracted). The whole-IP sign-off keeps the kit
+devices.

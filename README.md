@@ -32,7 +32,7 @@ The core `lna_core` (stage, steering, bias and tuning capacitor) is drawn as
 one Magic cell. The coils, the transformer and the decoupling `lna_decap`
 (190 pF, half of it damped) sit outside it at the top level and stay
 schematic: the coils and transformer as lumped models, the decoupling as kit
-MIM capacitors and resistors.
+MOS capacitors and poly resistors.
 
 ## 1. Pins
 
@@ -111,9 +111,16 @@ signoff/lna_core.toml`.
 
 ![Layout of lna_core](doc/layout.png)
 
-The Verilog-A model row and the IIP3 stretch row are not built yet, and the
-core's own row in `signoff/lna_core.toml` stays open while `lna_decap` has
-no layout. Open items are listed in `signoff/pending`, which CI prints.
+The core's own sign-off, `signoff run signoff/lna_core.toml`, holds the
+drawn core alone: DRC, LVS, extraction, its planted fault and the high-gain
+gain row on the extracted core at the five corners (worst 17.35 dB at
+ff_hot, the figure of the table above). Everything outside the core is a
+model there: the coils and transformer, and the decoupling as 94.8 pF bare
+beside 6.31 ohm in series with 94.8 pF (`benches/decap_lumped.spice`), whose
+impedance is within 2 % of the kit devices' from 10 MHz to 2.5 GHz at tt
+(`tests/test_decap_lumped.py`). The Verilog-A model row and the IIP3 stretch
+row are not built yet. Open items are listed in `signoff/pending`, which CI
+prints.
 
 ## 3. Assumptions
 
