@@ -54,6 +54,13 @@ def test_turned_finger_keeps_its_junctions_on_their_nets():
     assert float(params["ps"]) == pytest.approx(10.0)
 
 
+def test_turned_finger_keeps_its_nrd_and_nrs_on_their_nets():
+    text, fingers, count = merged("merge_turned_nrd.spice")
+    assert (fingers, count) == (2, 1)
+    params = devices(text)["X1"][2]
+    assert (params["nrd"], params["nrs"], params["m"]) == ("0.1", "0.3", "2")
+
+
 def test_junction_totals_are_kept():
     source = devices((CASES / "merge_fingers.spice").read_text())
     result = devices(merged("merge_fingers.spice")[0])

@@ -21,6 +21,7 @@ from pathlib import Path
 
 MOS      = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 JUNCTION = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+TURNED   = {**JUNCTION, "nrd": "nrs", "nrs": "nrd"}
 NUMBER   = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?")
 SCALE    = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3,
             "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -70,7 +71,7 @@ def merge_subcircuit(body, where):
                 raise MergeError(f"{place}: already has {taken}=, so its fingers are not its own lines")
         if drain > source:
             drain, source = source, drain
-            params = {JUNCTION.get(key, key): value for key, value in params.items()}
+            params = {TURNED.get(key, key): value for key, value in params.items()}
         junction = {key: number(params.pop(key, "0"), place) for key in JUNCTION}
         key = (drain, gate, source, bulk, model, tuple(sorted(params.items())))
         if key not in groups:
