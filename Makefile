@@ -17,12 +17,12 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
-.PHONY: all help pdk netlists venv test signoff typical plots schematics layout layout-plot pex margins crossings clean
+.PHONY: all help pdk netlists venv model test signoff typical plots schematics views layout layout-plot pex margins crossings iip3 clean
 all: netlists ## leaf netlists (the default target)
 
 help: ## list the targets
 	@echo "make TARGET, where TARGET is one of:"
-	@sed -nE 's/^([a-z][a-z-]*):[^#=]*## (.*)$$/\1\t\2/p' $(MAKEFILE_LIST) \
+	@sed -nE 's/^([a-z][a-z0-9-]*):[^#=]*## (.*)$$/\1\t\2/p' $(MAKEFILE_LIST) \
 	  | while IFS=$$'\t' read -r target text; do printf '  %-11s %s\n' "$$target" "$$text"; done
 	@echo "Targets that netlist, simulate or draw need PDK_ROOT, the folder that holds sky130A."
 
@@ -55,7 +55,7 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc | pdk
 
 # ---- Python tools ------------------------------------------------------------
 
-venv: $(VENV)/.done ## Python environment in build/venv (numpy, scikit-rf, pytest)
+venv: $(VENV)/.done ## Python environment in build/venv (numpy, scikit-rf, pytest, matplotlib)
 
 $(VENV)/.done: pyproject.toml
 	python3 -m venv $(VENV)
@@ -65,6 +65,14 @@ $(VENV)/.done: pyproject.toml
 
 test: pdk venv netlists ## pytest: the transformer tool, the measurements, the Makefile
 	$(PYTHON) -m pytest -q tests
+
+# ---- Verilog-A model ------------------------------------------------------------
+
+model: $(BUILD)/model/lna.osdi ## compile the Verilog-A core (model/lna.va) with OpenVAF
+
+$(BUILD)/model/lna.osdi: model/lna.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # ---- simulation and sign-off ----------------------------------------------------
 
@@ -81,13 +89,33 @@ signoff: pdk netlists venv pex ## the whole sign-off of both configurations in s
 	  $(VENVPATH) signoff run $$config || status=1; \
 	done; exit $$status
 
-plots: pdk netlists venv pex ## gain and S11 plot at tt, committed as doc/gain_tt.png
+plots: pdk netlists venv pex ## datasheet plots of the extracted core at tt, committed as doc/*_tt.png
 	$(VENV)/bin/pip install -q -e '.[plot]'
-	$(VENVPATH) signoff sim signoff/lna.toml sweep --corner tt
+	$(VENVPATH) signoff sim -j 3 signoff/lna.toml sweep --corner tt
+	$(VENVPATH) signoff sim -j 3 signoff/lna.toml noise_sweep --corner tt
+	$(VENVPATH) signoff sim -j 3 signoff/lna.toml mu_sweep --corner tt
+	$(VENVPATH) signoff sim -j 3 signoff/lna.toml startup_wave --corner tt --at ramp_us=1,100
+	$(VENVPATH) signoff sim -j 3 signoff/lna.toml ac --corner tt --samples 30
 	$(PYTHON) doc/plots.py
 
-schematics: ## type out the stage, coil and decoupling sheets (xschem/gen_leaves.py)
+schematics: ## type out the leaf sheets, the symbols and the top sheets (xschem/gen_*.py)
 	python3 xschem/gen_leaves.py
+	python3 xschem/gen_views.py
+
+# xschem exits 0 on a missing symbol, so its log and netlist are read too; the
+# testbench is a plain deck, so top_is_subckt, which xschemrc sets, is cleared
+views: pdk ## netlist the top sheet lna.sch and its testbench lna_tb.sch into build/views/
+	@mkdir -p $(BUILD)/views $(HOME)/.xschem
+	@for sheet in lna lna_tb; do \
+	  echo "xschem xschem/$$sheet.sch -> $(BUILD)/views/$$sheet.spice"; \
+	  rm -f $(BUILD)/views/$$sheet.spice; \
+	  subckt=$$([ $$sheet = lna ] && echo 1 || echo 0); \
+	  xschem -n -s -q -x -r --pipe --rcfile xschem/xschemrc --tcl "set top_is_subckt $$subckt" \
+	    -o $(BUILD)/views -N $$sheet.spice xschem/$$sheet.sch </dev/null >$(BUILD)/views/$$sheet.log 2>&1 \
+	    && [ -s $(BUILD)/views/$$sheet.spice ] && ! grep -q 'IS MISSING' $(BUILD)/views/$$sheet.spice \
+	    && ! grep -qiE 'error|not found' $(BUILD)/views/$$sheet.log \
+	    || { cat $(BUILD)/views/$$sheet.log; echo "xschem failed on xschem/$$sheet.sch (log in $(BUILD)/views/$$sheet.log)" >&2; exit 1; }; \
+	done
 
 # ---- layout and device margins ------------------------------------------------
 
@@ -120,6 +148,10 @@ margins: pdk netlists venv ## saturation margins of every device at the corners 
 crossings: pdk netlists venv pex ## shortest benches at the crossing corners (doc/crossings.rst)
 	@[ -f tools/crossings.py ] || { echo "tools/crossings.py is missing: the crossings target has no script yet" >&2; exit 1; }
 	$(VENVPATH) python3 tools/crossings.py
+
+iip3: pdk netlists venv ## IIP3 and P1dB of both ranges at tt on the schematic core (doc/iip3.rst)
+	@[ -f tools/iip3.py ] || { echo "tools/iip3.py is missing: the iip3 target has no script yet" >&2; exit 1; }
+	$(VENVPATH) python3 tools/iip3.py
 
 clean: ## remove build/
 	rm -rf $(BUILD)

@@ -4,67 +4,15 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 from balun import BalunError, extract
-from lnameas.wrdata import MeasureError, read_table
+from lnameas.spicerun import SPICEINIT, BenchError, complex_at, environment, simulate, write_complex
+from lnameas.wrdata import MeasureError
 
 FREQ      = 2.44e9
 ROOT      = Path(__file__).resolve().parent.parent
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# ---- set-up --------------------------------------------------------------------
-
-def environment():
-    paths = {}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        value = os.environ.get(name)
-        if not value:
-            raise BenchError(f"{name} is not set")
-        paths[name] = Path(value).resolve()
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not paths[name].is_file():
-            raise BenchError(f"{name} names no file: {paths[name]}")
-    paths["SIGNOFF_DIR"].mkdir(parents=True, exist_ok=True)
-    load = ROOT / "benches" / "mixer_load.spice"
-    if not load.is_file():
-        raise BenchError(f"no mixer load at {load}")
-    paths["LOAD"] = load
-    return paths
-
-
-def simulate(workdir, name, deck):
-    """Run one deck in ngspice and read the table that it writes as NAME.txt."""
-    deck_path = workdir / f"{name}.spice"
-    table_path = workdir / f"{name}.txt"
-    log_path = workdir / f"{name}.log"
-    deck_path.write_text(deck)
-    table_path.unlink(missing_ok=True)
-
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
-                                stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    errors = [line.strip() for line in log_path.read_text(errors="replace").splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit code {result.returncode}"
-        raise BenchError(f"ngspice failed on {deck_path}: {detail} (log in {log_path})")
-    if not table_path.is_file():
-        raise BenchError(f"ngspice wrote no {table_path} (log in {log_path})")
-    return read_table(str(table_path), min_rows=1)
-
-
-def complex_at(table, name):
-    return complex(table.column(f"{name}_re")[0], table.column(f"{name}_im")[0])
 
 
 def one_point(table, saves, columns):
@@ -72,11 +20,8 @@ def one_point(table, saves, columns):
     TABLE.txt as the columns name_re and name_im."""
     lines = [".control", "set wr_vecnames", "set wr_singlescale",
              "save " + " ".join(saves), f"ac lin 1 {FREQ:.6e} {FREQ:.6e}"]
-    names = []
-    for name, expression in columns:
-        lines += [f"let {name}_re = real({expression})", f"let {name}_im = imag({expression})"]
-        names += [f"{name}_re", f"{name}_im"]
-    lines += [f"wrdata {table}.txt " + " ".join(names), ".endc", ".end", ""]
+    lines += write_complex(table, columns)
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -146,7 +91,9 @@ xload    loadp   loadn   0      mixer_load
 
 
 def main():
-    paths = environment()
+    load = ROOT / "benches" / "mixer_load.spice"
+    paths = environment(load)
+    paths["LOAD"] = load
     (paths["SIGNOFF_DIR"] / ".spiceinit").write_text(SPICEINIT)
 
     transformer = extract(z_parameters(paths), FREQ)

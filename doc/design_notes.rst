@@ -172,3 +172,30 @@ core and gives 17.35 dB at ff_hot and 18.01 dB at tt, the figures of
 ``signoff/lna.toml`` with the kit decoupling (run ``signoff run
 signoff/lna_core.toml``, extracted). The whole-IP sign-off keeps the kit
 devices.
+
+17. Model gain in low gain with one input device
+================================================
+
+The first model took M1's transconductance and gate network from the
+high-gain range alone, with only the cascode share, pole and output changed
+by GSEL. Its low-gain gain read 0.85 dB under the transistors at tt (run
+``signoff sim signoff/lna.toml model --corner tt``, extracted core). In low
+gain the dump fingers pull the cascode node down and M1 carries 6.44 mA in
+place of 6.03 mA, so its g_m rises from 60.5 to 65.3 mS and C_gs falls from
+0.376 to 0.346 pF. The device and gate elements are now fitted in each range
+(``gm_hg`` and ``gm_lg`` and so on), and the low-gain error is 0.07 dB.
+
+18. Third-order term of the input device
+========================================
+
+k3 was first taken from the third harmonic of the channel current with a
+100 MHz sine at GIN, over a window from 30 to 50 ns. On a test core of known
+elements it read -2.3 against -4.5, and the value moved with the drive
+level. The gate sits behind a 3.8 pF DC block and a high-value bias
+resistor, so the sine's start leaves a DC step at the gate that decays over
+13 ns in the test core, and longer in the real one, and its tail leaks into
+every harmonic. The fit is now a least-squares curve i(v) in the time
+domain, with a term in dv/dt for the capacitive current, which needs no
+settled or periodic window; the drive starts in cosine phase to keep the
+step small. The test core gives k2 and k3 within 5 %
+(``tests/test_corefit.py``).

@@ -1,0 +1,282 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst   datasheet of the 2.4 GHz LNA
+.. ---------------------------------------------------------------------------
+
+=====================================================
+cowslip-balun: 2.4 GHz LNA with transformer output
+=====================================================
+
+1. Description
+==============
+
+cowslip-balun is a low-noise amplifier for the 2.40 to 2.4835 GHz band on
+SKY130. A cascode common-source stage with inductive source degeneration is
+matched to a 50 ohm antenna port. Its drain drives the primary of an on-chip
+transformer, whose secondary is the differential input of the mixer. The
+transformer and a MIM tuning capacitor across the secondary are matched by
+the simultaneous conjugate technique of Trinh and Park, "Theory and Design
+of Impedance Matching Network Utilizing a Lossy On-Chip Transformer" (IEEE
+Access, 2019), Sections II to IV. The pin GSEL selects a low-gain range
+about 10 dB down, in which a second group of cascode fingers dumps part of
+the signal current into VDD, so the input device and the input match stay as
+they are. A constant-gm beta multiplier with a start-up circuit biases the
+input device and the cascodes. There is no trim.
+
+The block diagram below shows the core ``lna_core``, which is drawn as one
+Magic cell, and the parts at the top level that stay outside it.
+
+::
+
+   RFIN --[coil_gate]-- GIN +------------------ lna_core -------------------+ DRN --+
+                            | lna_stage  DC block, M1, C_d, 6 load and      |       P1  xfmr  S1 -- OUTP
+                            |            16 dump cascode fingers            |       P2        S2 -- OUTN
+   GSEL ------------------- | lna_steer  GSEL buffer, VSTEER replica leg    | VDD --+
+                            | lna_bias   beta multiplier, start-up          |
+                            | lna_tune   C_t across OUTP and OUTN           | ------------ OUTP, OUTN
+                            +-----------------------------------------------+
+                              SRC --[coil_degen]-- VSS     VDD --[lna_decap]-- VSS
+
+The figures in this datasheet come from the runs named beside them. "Extracted"
+means Magic's netlist of the drawn core with its wiring capacitance, with
+the coils and transformer as lumped models and ``lna_decap`` as its
+schematic. "Schematic" means the core's leaf schematics. "Model" means the
+Verilog-A core of section 7 with the same coils, transformer and decoupling.
+
+2. Pins
+=======
+
+The top cell ``lna`` (``spice/lna.spice``, and ``xschem/lna.sym`` for
+schematic entry) has the pins below.
+
+========= ========= ================== =====================================================
+Pin       Direction Voltage            Function
+========= ========= ================== =====================================================
+RFIN      in        0 V DC             antenna port, 50 ohm, DC-blocked inside the core
+GSEL      in        0 V or VDD         range select: VDD for high gain, 0 V for low gain
+OUTP      out       0 V DC             transformer secondary, to the mixer's input
+OUTN      out       0 V DC             transformer secondary, to the mixer's input
+VDD       supply    1.62 to 1.98 V     supply
+VSS       ground    0 V                ground and substrate
+========= ========= ================== =====================================================
+
+GSEL was driven rail to rail through 50 ohm in every bench. Levels between the
+rails were not simulated. The secondary has no DC path of its own inside the
+IP: the mixer's input sets its common mode.
+
+3. Operating conditions
+=======================
+
+Every figure of section 4 holds over the conditions below.
+
+======================== ======== ======== ======== ======================================
+Condition                Min      Typ      Max      Note
+======================== ======== ======== ======== ======================================
+Supply VDD (V)           1.62     1.80     1.98
+Temperature (C)          -40      27       105
+Frequency (GHz)          2.40     2.44     2.4835
+Source impedance (ohm)            50                antenna port
+Load                              200 ohm           differential, with 0.1 pF across it
+Input level (dBm)                 -40               small signal; see section 6 for limits
+======================== ======== ======== ======== ======================================
+
+The five corners are tt (27 C, 1.80 V), ss_cold (-40 C, 1.62 V), ss_hot (105
+C, 1.62 V), ff_cold (-40 C, 1.98 V) and ff_hot (105 C, 1.98 V), with the
+kit's resistor and capacitor corners high at the slow corners and low at the
+fast ones.
+
+4. Electrical characteristics
+=============================
+
+The table below gives each figure at tt (Typ) and its least and greatest
+value over the five corners (Min, Max), or over the 30 mismatch seeds where
+stated. Band figures are the worst point from 2.40 to 2.4835 GHz. Run A is
+``signoff run signoff/lna.toml`` as ``.ci/run`` calls it, run B is
+``signoff sim signoff/lna.toml BENCH --corner CORNER`` for the bench named,
+and run C is ``make iip3`` (``doc/iip3.rst``).
+
+=============================================== ======== ======== ======== ===== ========= ============
+Parameter                                       Min      Typ      Max      Unit  View      Run
+=============================================== ======== ======== ======== ===== ========= ============
+Transducer gain, high gain, band                17.35    18.01    18.29    dB    extracted A, ac
+Transducer gain, high gain, 2.44 GHz transient  17.40    18.03    18.40    dB    extracted A, function
+Transducer gain, low gain, 2.44 GHz             7.57     8.10     8.49     dB    extracted B, model
+Gain step, band                                 9.75     9.87     10.03    dB    extracted A, ac
+Gain step, band, 30 mismatch seeds at tt        9.34              10.89    dB    extracted A, ac
+High-gain peak frequency, tt only                        2.440             GHz   extracted A, ac
+S11, high gain, band                            -18.2    -18.0    -16.4    dB    extracted A, ac
+S11, low gain, band                             -17.9    -16.9    -14.2    dB    extracted A, ac
+Noise figure, high gain, band                   1.30     1.71     2.18     dB    extracted A, noise
+Least mu, 0.1 to 10 GHz, high gain              1.050    1.072    1.099          extracted A, stability
+Least mu, 0.1 to 10 GHz, low gain               1.054    1.083    1.138          extracted A, stability
+Bias start-up after VDD reaches 1.62 V          0        0.59     0.75     us    extracted A, startup
+Supply power, high gain                         6.65     10.45    17.09    mW    extracted B, power
+Supply power, low gain                          7.02     11.13    18.94    mW    extracted B, power
+Transformer G_T less G_Tmax, 2.44 GHz           -0.14    -0.005   -0.005   dB    schematic A, transformer
+Input IP3, high gain, tt                                 -4.4              dBm   schematic C
+Input IP3, low gain, tt                                  -2.8              dBm   schematic C
+Input P1dB, high gain, tt                                -14.4             dBm   schematic C
+Input P1dB, low gain, tt                                 -10.8             dBm   schematic C
+Input IP3, high gain, tt                                 1.3               dBm   model     A, iip3
+Model gain less transistor gain, high gain      -0.075   -0.027   -0.026   dB    model     B, model
+=============================================== ======== ======== ======== ===== ========= ============
+
+The step is 9.87 to 9.98 dB across the band at tt; the table gives its least
+value. The start-up time is 0.59 us on a 1 us supply ramp and 0 on a 100 us
+ramp, on which the bias settles before VDD reaches 1.62 V. The specification
+sets supply power at the typical corner, where it is met; the fast hot corner
+draws more (section 9). The noise figure includes the noise of the mixer
+load's own resistors and of the gate-resistance estimate.
+
+5. Typical performance curves
+=============================
+
+The plots were made by ``make plots`` from runs of the extracted core at tt,
+and drawn by ``doc/plots.py``. The first shows the transducer gain and S11 of
+both ranges from 1 to 4 GHz (sweep bench). The band is shaded.
+
+.. image:: gain_tt.png
+
+The noise figure in high gain from 2.2 to 2.7 GHz (noise_sweep bench, from
+``.noise`` with a noiseless source and the 290 K source term added) is
+shown below. It stays within 1.69 to 1.71 dB in the band.
+
+.. image:: noise_tt.png
+
+The mu-factor of both ranges from 0.1 to 10 GHz (mu_sweep bench) is shown
+below. The least value in high gain is 1.072 at 3.8 GHz. In low gain it is
+1.083 at 10 GHz, the end of the sweep.
+
+.. image:: mu_tt.png
+
+The start-up of the bias at both supply ramps (startup_wave bench) is shown
+below, as VDD on the die and the voltage across the beta multiplier's
+resistor, with the settling point marked.
+
+.. image:: startup_tt.png
+
+The gain step over the 30 fixed mismatch seeds (ac bench, ``--samples 30``)
+is shown below, as its least and most value over the band for each seed.
+
+.. image:: step_tt.png
+
+6. Linearity
+============
+
+``make iip3`` records the linearity of both ranges at tt on the schematic
+core in ``doc/iip3.rst`` (run C): two tones of equal power at 2.440 and
+2.450 GHz from the 50 ohm source in transient, read at 2.430 and 2.460 GHz
+across the mixer load, and a single tone at 2.44 GHz raised in steps for the
+compression point. The figures are given below.
+
+======================== =========== ===========
+Figure (schematic, tt)   High gain   Low gain
+======================== =========== ===========
+Gain, 2.44 GHz (dB)      17.94       7.56
+IIP3 (dBm)               -4.42       -2.77
+OIP3 (dBm)               13.54       4.64
+Input P1dB (dBm)         -14.40      -10.84
+======================== =========== ===========
+
+The high-gain IIP3 meets the stretch limit of the specification, -10 dBm or
+more. The third-order products rise with slopes of 2.97 to 3.06 in high gain
+and 2.78 in low gain over the levels used (-40 to -30 dBm and -30 to -20 dBm
+a tone), and lie 36 dB or more above the numerical floor of the runs. The
+IIP3 of a range is that of the weaker of the two products.
+
+In CI the stretch row is printed from the model (run A, iip3 bench), whose
+third-order term comes from M1's own curve: +1.3 dBm at tt, with slopes of
+1.00 and 3.06. The model leaves out the cascode's and the output's
+nonlinearity, so its IIP3 is 5.8 dB above that of the transistors, and it
+serves as a check of the trend, not as the figure of the IP.
+
+7. Behavioural model
+====================
+
+``model/lna.va`` is a Verilog-A model of the core, compiled by OpenVAF
+(``make model`` writes ``build/model/lna.osdi``). It has the core's eight
+pins and replaces ``lna_core`` alone. ``model/lna_model.spice`` wires it
+with the same coils, transformer and decoupling as the transistor view, as
+the subcircuit ``lna_model`` with the pins of ``lna``. The model is
+small-signal about the bias and continuous in time. It contains the
+elements below.
+
+=================== ==========================================================================
+Part                Elements
+=================== ==========================================================================
+Input network       DC block ``cb``, GIN to ground ``cin``, C_gs ``cgs`` with its loss ``ggs``,
+                    gate to ground ``cg`` with the bias feed ``gg``, source to ground ``csb``,
+                    GIN to DRN feedthrough ``cfb``
+Input device        g_m ``gm`` with ``k2`` and ``k3`` of i = g_m (v + k2 v^2 + k3 v^3), body and
+                    output term ``gmb``, channel noise ``sid`` (A^2/Hz)
+Cascode, steering   share of the signal current into DRN ``share``, cascode-node pole ``tau``
+Output              DRN to VDD ``cd`` and ``gd``; supply current ``idd``
+Tuning capacitor    C_t ``ct`` with loss ``gt``, OUTP and OUTN to ground ``cpo``, ``cno``
+=================== ==========================================================================
+
+The device, cascode and output elements have one value for each range
+(``gm_hg``, ``gm_lg`` and so on). GSEL blends them through a tanh of 50 mV
+width about VDD/2. The input match follows from the equations: L_g, L_s and
+C_gs resonate at the band, and the real part of the input impedance is
+g_m L_s / C_gs. The channel noise is placed at the drain, in the signal's
+path through the cascode, which equals an input-referred voltage and current
+pair that are fully correlated.
+
+The parameters are fitted at each corner and sample by the model bench
+(``benches/model.py``, fit in ``lnameas/corefit.py``). It drives the
+extracted core at 2.44 GHz from each signal port in turn, with the others at
+AC ground, reads the current into every port and the voltage of M1's gate,
+and solves for the elements in closed form. The noise comes from ``.noise``
+of the drain current with GIN and SRC grounded, and k2 and k3 from a fit of
+M1's current to its gate voltage with a 100 MHz tone at GIN. The bench then
+simulates the whole LNA with the model and with the transistors and prints
+the difference. The fit is tested on a core of known elements
+(``tests/test_corefit.py``).
+
+The table below gives the model's agreement with the extracted transistors
+at 2.44 GHz at each corner (run B, model bench). The specification holds the
+high-gain gain to within 1 dB.
+
+=========== ================= ================ ===================
+Corner      High-gain gain    Low-gain gain    High-gain NF
+            error (dB)        error (dB)       error (dB)
+=========== ================= ================ ===================
+tt          -0.027            0.066            -0.020
+ss_cold     -0.030            0.060            -0.008
+ss_hot      -0.026            0.070            -0.010
+ff_cold     -0.066            0.060            -0.061
+ff_hot      -0.075            0.058            -0.049
+=========== ================= ================ ===================
+
+The model holds neither the bias, nor the supply's effect on gain, nor the
+start-up. Its supply current is a constant of each range. Its third-order
+term comes from M1 alone, so its IIP3 is an estimate (section 6).
+
+8. Layout
+=========
+
+The core is drawn as one Magic cell by ``layout/lna_core.tcl`` from the
+kit's device generators. It passes DRC and LVS in ``signoff run
+signoff/lna_core.toml``. Its area is 42434 um^2. The coils, transformer and
+decoupling are not part of it.
+
+.. image:: layout.png
+
+9. Limitations
+==============
+
+The figures above rest on the models below, which a user of the IP must
+meet or re-check.
+
+* The gate coil, degeneration coil and transformer are lumped models with the
+  Q and coupling of the specification. Their layout, substrate loss and
+  coupling to the core are not simulated.
+* The VDD and ground package models, the 0.1 nH source route and M1's 2.1 ohm
+  gate resistance are estimates, not extractions (README, section 3).
+* The extraction of the core gives capacitance only.
+* At the fast hot corner the supply power is 17.1 mW in high gain and 18.9 mW
+  in low gain on the extracted core (run B, power bench), above the 16 mW that
+  the specification sets at the typical corner.
+* The mu-factor falls toward 10 GHz in both ranges, and in low gain its least
+  value lies at the end of the sweep. Above 10 GHz it was not simulated.
+* The coils were tuned on the extracted core, so the schematic alone is not
+  matched (S11 -11.4 dB in high gain at tt).

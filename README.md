@@ -28,6 +28,11 @@ biases the input device and the cascodes. There is no trim.
                             SRC --[coil_degen]-- VSS        VDD --[lna_decap]-- VSS
 ```
 
+The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions,
+electrical characteristics with their corners, the typical curves, the
+linearity record, the Verilog-A model and its agreement, and the limits of
+the design.
+
 The core `lna_core` (stage, steering, bias and tuning capacitor) is drawn as
 one Magic cell. The coils, the transformer and the decoupling `lna_decap`
 (190 pF, half of it damped) sit outside it at the top level and stay
@@ -73,6 +78,7 @@ because the coils, transformer and decoupling have no layout.
 | Transformer G_T less G_Tmax, 2.44 GHz (dB)         | within 0.5    | 0.00     | -0.14    | ss_hot    |
 | Supply power, either range (mW)                    | 16 or less    | 11.13    |          | tt only   |
 | High-gain peak frequency (GHz)                     | in the band   | 2.440    |          | tt only   |
+| Model gain less transistor gain, 2.44 GHz (dB)     | within 1      | -0.03    | -0.08    | ff_hot    |
 | Core area (um2)                                    |               | 42434    |          | drawn     |
 
 Every row is met at every corner and seed. The same rows at eight corner
@@ -118,9 +124,20 @@ ff_hot, the figure of the table above). Everything outside the core is a
 model there: the coils and transformer, and the decoupling as 94.8 pF bare
 beside 6.31 ohm in series with 94.8 pF (`benches/decap_lumped.spice`), whose
 impedance is within 2 % of the kit devices' from 10 MHz to 2.5 GHz at tt
-(`tests/test_decap_lumped.py`). The Verilog-A model row and the IIP3 stretch
-row are not built yet. Open items are listed in `signoff/pending`, which CI
-prints.
+(`tests/test_decap_lumped.py`). Open items are listed in `signoff/pending`,
+which CI prints.
+
+The Verilog-A model of the core (`model/lna.va`, datasheet section 7) is
+fitted at each corner and seed by the model bench from the extracted core's
+admittances, drain noise and transfer curve, and the whole LNA is then
+simulated with the model and with the transistors. Its high-gain gain is
+within 0.08 dB of the transistors at every corner (row model_gain); the
+low-gain gain and the noise figure agree within 0.07 dB. The planted fault
+`degen_to_vdd` returns the degeneration coil of the top cell to VDD, which
+the core's block benches cannot see, and moves the row by 54 dB. The
+stretch row iip3_hg is printed from the model in CI, and `make iip3`
+records the IIP3 and P1dB of both ranges on the schematic's transistors in
+`doc/iip3.rst`.
 
 ## 3. Assumptions
 
@@ -151,8 +168,8 @@ drawn: their layout, Q and coupling to the core are the user's.
 
 Two commands do all the set-up on a fresh machine with the tools below. They
 netlist the leaf schematics with xschem, draw the core with Magic, make a
-Python environment in `build/venv` (numpy, scikit-rf, pytest) and run the
-job:
+Python environment in `build/venv` (numpy, scikit-rf, pytest, matplotlib)
+and run the job:
 
     make typical     # whole LNA at the typical corner, extracted core: gain, step, S11, NF and power
     make test        # the tests of the transformer tool, the measurements and the Makefile
@@ -166,13 +183,16 @@ job:
 | `make signoff`    | `signoff run` on both configurations, `signoff/lna.toml` and `signoff/lna_core.toml` |
 | `make margins`    | saturation margin of every saturated device at the corners and crossings, written to `doc/margins.rst` |
 | `make crossings`  | the short benches at the corner crossings, written to `doc/crossings.rst`     |
-| `make plots`      | the gain and S11 plot of section 2                                            |
+| `make model`      | compiles the Verilog-A core with OpenVAF into `build/model/lna.osdi`          |
+| `make iip3`       | two-tone IIP3 and P1dB of both ranges on the schematic at tt, written to `doc/iip3.rst` |
+| `make views`      | netlists the top schematic `xschem/lna.sch` and its testbench `xschem/lna_tb.sch` |
+| `make plots`      | the plots of section 2 and of the datasheet                                   |
 | `make layout-plot`| the layout PNG of section 2, with `PYTHON_EXE` naming a Python with KLayout's module |
 
 `bash .ci/run` is what CI runs: the build, the tests, and `signoff run` on
 each configuration in `signoff/`.
 
-Required tools: ngspice, xschem, Magic, netgen, KLayout, the SKY130 PDK in
+Required tools: ngspice, xschem, Magic, netgen, KLayout, OpenVAF, the SKY130 PDK in
 `$PDK_ROOT`, Python 3 with venv, and `signoff`, the project's sign-off
 command. Only a run whose last line is SIGNOFF PASS is signed off. A run
 that ends SIGNOFF OPEN has every failing item on the pending list and is not
@@ -186,14 +206,15 @@ The table below lists where each part is kept.
 |-------------|---------------------------------------------------------------------------|
 | `xschem/`   | leaf schematics; `gen_leaves.py` types out the stage, coil and decoupling sheets |
 | `spice/`    | hand-written levels above the leaves: `lna_core`, `lna`                   |
+| `model/`    | Verilog-A core `lna.va` and its top level `lna_model.spice`               |
 | `layout/`   | Magic Tcl script that draws the core `lna_core` from the kit's generators |
 | `tools/`    | margins, crossings, finger-merging and layout-plot scripts                |
-| `benches/`  | ngspice testbenches, the mixer load and package fixtures, the transformer bench |
+| `benches/`  | ngspice testbenches, the mixer load and package fixtures, the transformer and model benches |
 | `balun/`    | transformer tool: parameter extraction, G_Tmax, optimum source, load and C_t |
-| `lnameas/`  | measurements used by the benches: start-up time, NF, tone gain, noise shares |
+| `lnameas/`  | measurements used by the benches: start-up time, NF, tone gain, noise shares, two-tone intercept, the model's fit |
 | `signoff/`  | sign-off configuration, the locked limits, the pending list               |
 | `tests/`    | pytest cases, test inputs and planted faults                              |
-| `doc/`      | design review findings, design notes, margins and crossings tables, plots |
+| `doc/`      | datasheet, design review findings, design notes, margins, crossings and linearity records, plots |
 
 The transformer tool prints the design values of the matching network:
 
