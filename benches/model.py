@@ -252,7 +252,7 @@ xload    loadp    loadn    vss   mixer_load
 
 TONES       = (2.440e9, 2.450e9)
 PRODUCTS    = (2.430e9, 2.460e9)
-LEVELS_DBM  = (-40.0, -35.0, -30.0)
+LEVELS_DBM  = (-35.0, -30.0, -25.0)
 TONE_STEP   = 2e-12
 TONE_FROM   = 20e-9
 TONE_STOP   = 120e-9
@@ -307,7 +307,14 @@ def model_iip3(paths):
     for level, wanted, third in zip(LEVELS_DBM, fundamental, products):
         print(f"model two tones at {level:g} dBm: fundamental {wanted:.2f} dBm, "
               f"third order {third:.2f} dBm", file=sys.stderr)
-    return twotone.intercept(list(LEVELS_DBM), list(fundamental), list(products))
+    result = twotone.intercept(list(LEVELS_DBM), list(fundamental), list(products))
+
+    # the intercept means nothing off the square law, where the floor or
+    # compression sets the products
+    if abs(result["slope_fundamental"] - 1) > 0.1 or abs(result["slope_im3"] - 3) > 0.3:
+        raise BenchError(f"slopes {result['slope_fundamental']:.3f} and {result['slope_im3']:.3f} "
+                         "are off the square law (1 and 3)")
+    return result
 
 
 # ---- figures ---------------------------------------------------------------------------

@@ -116,7 +116,7 @@ Input IP3, high gain, tt                                 -4.4              dBm  
 Input IP3, low gain, tt                                  -2.8              dBm   schematic C
 Input P1dB, high gain, tt                                -14.4             dBm   schematic C
 Input P1dB, low gain, tt                                 -10.8             dBm   schematic C
-Input IP3, high gain, tt                                 1.3               dBm   model     A, iip3
+Input IP3, high gain, tt                                 1.2               dBm   model     A, iip3
 Model gain less transistor gain, high gain      -0.075   -0.027   -0.026   dB    model     B, model
 =============================================== ======== ======== ======== ===== ========= ============
 
@@ -184,10 +184,12 @@ a tone), and lie 36 dB or more above the numerical floor of the runs. The
 IIP3 of a range is that of the weaker of the two products.
 
 In CI the stretch row is printed from the model (run A, iip3 bench), whose
-third-order term comes from M1's own curve: +1.3 dBm at tt, with slopes of
-1.00 and 3.06. The model leaves out the cascode's and the output's
-nonlinearity, so its IIP3 is 5.8 dB above that of the transistors, and it
-serves as a check of the trend, not as the figure of the IP.
+third-order term comes from M1's own curve: +1.2 dBm at tt from tones of -35
+to -25 dBm, with slopes of 0.99 and 3.03. The bench refuses slopes more than
+0.1 from 1 or 0.3 from 3. The model leaves out the cascode's and the
+output's nonlinearity, so its IIP3 is 5.6 dB above that of the
+transistors, and it serves as a check of the trend, not as the figure of
+the IP.
 
 7. Behavioural model
 ====================

@@ -174,3 +174,18 @@ def test_a_card_with_a_value_that_is_not_a_number_is_refused(known):
     high, low, _, _ = known
     with pytest.raises(corefit.ExtractError):
         corefit.model_card("lna_core_fit", high, low, math.nan, 0.0, 6e-3, 6e-3)
+
+
+# ---- model's intercept ------------------------------------------------------------
+
+def test_the_model_intercept_of_known_lines(monkeypatch):
+    bench = load_bench()
+    monkeypatch.setattr(bench, "two_tone", lambda paths, level: (level + 18.0, 3 * level + 16.0))
+    assert bench.model_iip3({})["iip3_dbm"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_products_off_the_square_law_are_refused(monkeypatch):
+    bench = load_bench()
+    monkeypatch.setattr(bench, "two_tone", lambda paths, level: (level + 18.0, 2 * level - 20.0))
+    with pytest.raises(bench.BenchError, match="square law"):
+        bench.model_iip3({})

@@ -79,6 +79,7 @@ because the coils, transformer and decoupling have no layout.
 | Supply power, either range (mW)                    | 16 or less    | 11.13    |          | tt only   |
 | High-gain peak frequency (GHz)                     | in the band   | 2.440    |          | tt only   |
 | Model gain less transistor gain, 2.44 GHz (dB)     | within 1      | -0.03    | -0.08    | ff_hot    |
+| High-gain IIP3, schematic, `make iip3` (dBm)       | -10 or more   | -4.42    |          | tt only   |
 | Core area (um2)                                    |               | 42434    |          | drawn     |
 
 Every row is met at every corner and seed. The same rows at eight corner
@@ -135,9 +136,10 @@ within 0.08 dB of the transistors at every corner (row model_gain); the
 low-gain gain and the noise figure agree within 0.07 dB. The planted fault
 `degen_to_vdd` returns the degeneration coil of the top cell to VDD, which
 the core's block benches cannot see, and moves the row by 54 dB. The
-stretch row iip3_hg is printed from the model in CI, and `make iip3`
-records the IIP3 and P1dB of both ranges on the schematic's transistors in
-`doc/iip3.rst`.
+stretch row iip3_hg is printed from the model in CI (+1.2 dBm, 5.6 dB above
+the transistors, because the model holds only M1's own curve), and `make
+iip3` records the IIP3 and P1dB of both ranges on the schematic's
+transistors in `doc/iip3.rst` (high gain -4.42 dBm, low gain -2.77 dBm).
 
 ## 3. Assumptions
 
