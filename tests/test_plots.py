@@ -61,20 +61,26 @@ STEP_CASE = CASES / "plots_step"
 
 @pytest.fixture
 def step_run(tmp_path):
+    """A signoff run folder: values.csv, and what each sample printed as its run.log."""
     run = tmp_path / "run"
-    shutil.copytree(STEP_CASE, run)
+    (run / "spec").mkdir(parents=True)
+    shutil.copy(STEP_CASE / "spec" / "values.csv", run / "spec" / "values.csv")
+    for printed in sorted((STEP_CASE / "printed").glob("tt_sample_*.txt")):
+        folder = run / "spec" / "ac" / printed.stem
+        folder.mkdir(parents=True)
+        shutil.copy(printed, folder / "run.log")
     return run
 
 
-def test_step_per_seed():
+def test_step_per_seed(step_run):
     # sample 2 lists its most step first
-    steps = plots.step_per_seed(STEP_CASE, "gain_step_mismatch", 3)
+    steps = plots.step_per_seed(step_run, "gain_step_mismatch", 3)
     assert steps == [(1, 9.5, 9.6), (2, 10.7, 10.8), (3, 9.0, 11.2)]
 
 
-def test_step_wrong_sample_count_fails():
+def test_step_wrong_sample_count_fails(step_run):
     with pytest.raises(MeasureError, match="not 1 to 4"):
-        plots.step_per_seed(STEP_CASE, "gain_step_mismatch", 4)
+        plots.step_per_seed(step_run, "gain_step_mismatch", 4)
 
 
 def test_step_missing_values_fails(step_run):
