@@ -10,7 +10,8 @@ from pathlib import Path
 
 from lnameas import corefit, twotone
 from lnameas.noise import noise_figure_db
-from lnameas.spicerun import SPICEINIT, BenchError, complex_at, environment, simulate, write_complex
+from lnameas.spicerun import (SPICEINIT, BenchError, complex_at, environment, print_figures, simulate,
+                              write_complex)
 from lnameas.wrdata import MeasureError, read_table
 
 FREQ       = 2.44e9
@@ -53,6 +54,14 @@ def core_nodesets(instance):
     return "\n".join(lines)
 
 
+# supply, ground and range select of the whole LNA, as in the ac bench
+LNA_SUPPLY = """\
+vsupply  vpin     0        dc {vdd}
+xpkg     vpin     vdd      package
+xgnd     vss      0        package_ground
+vgsel    gsel_in  0        dc {vdd}
+rgsel    gsel_in  gsel     50"""
+
 CORE_PORTS = """\
 * supplies and range select
 vsupply  vdd   0     dc {vdd}
@@ -61,10 +70,7 @@ vgsel    gsel  0     dc {vdd}
 
 
 def read(workdir, name):
-    path = Path(workdir) / f"{name}.txt"
-    if not path.is_file():
-        raise BenchError(f"ngspice wrote no {path}")
-    return read_table(str(path), min_rows=1)
+    return read_table(str(Path(workdir) / f"{name}.txt"), min_rows=1)
 
 
 def checked_current(name, value):
@@ -187,7 +193,6 @@ def fit(paths, gate):
     low = corefit.range_parameters(FREQ, drives["lg"], noise["lg"])
     card = corefit.model_card("lna_core_fit", high, low, k2, k3, idd["hg"], idd["lg"])
     (paths["SIGNOFF_DIR"] / CARD).write_text(card)
-    return card
 
 
 # ---- whole LNA -----------------------------------------------------------------------
@@ -228,11 +233,7 @@ def whole(paths, kind):
 .options num_threads=1
 
 * the source resistor is noiseless: the 290 K source term is added afterwards
-vsupply  vpin     0        dc {{vdd}}
-xpkg     vpin     vdd      package
-xgnd     vss      0        package_ground
-vgsel    gsel_in  0        dc {{vdd}}
-rgsel    gsel_in  gsel     50
+{LNA_SUPPLY}
 vrf      rf_in    0        dc 0 ac 1
 rsource  rf_in    rfin     50  noisy=0
 xlna     rfin     gsel     outp  outn  vdd  vss  {cell}
@@ -273,11 +274,7 @@ def two_tone(paths, level_dbm):
 .include {workdir / CARD}
 .options num_threads=1 reltol=1e-5 abstol=1e-12 vntol=1e-8
 
-vsupply  vpin     0        dc {{vdd}}
-xpkg     vpin     vdd      package
-xgnd     vss      0        package_ground
-vgsel    gsel_in  0        dc {{vdd}}
-rgsel    gsel_in  gsel     50
+{LNA_SUPPLY}
 vtone1   rf_a     0        dc 0 sin(0 {amplitude:.6e} {TONES[0]:.6e})
 vtone2   rf_in    rf_a     dc 0 sin(0 {amplitude:.6e} {TONES[1]:.6e})
 rsource  rf_in    rfin     50
@@ -318,14 +315,6 @@ def model_iip3(paths):
 
 
 # ---- figures ---------------------------------------------------------------------------
-
-def print_figures(figures):
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not a number ({value})")
-    for name, value in figures.items():
-        print(f"{name} = {round(value, 4) + 0.0:.4f}")
-
 
 def main():
     parser = argparse.ArgumentParser(prog="python benches/model.py",

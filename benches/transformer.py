@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 from balun import BalunError, extract
-from lnameas.spicerun import SPICEINIT, BenchError, complex_at, environment, simulate, write_complex
+from lnameas.spicerun import (SPICEINIT, BenchError, complex_at, environment, print_figures, simulate,
+                              write_complex)
 from lnameas.wrdata import MeasureError
 
 FREQ      = 2.44e9
@@ -105,11 +106,7 @@ def main():
         "gtmax_db":    10 * math.log10(transformer.gt_max),
         "ctopt_ff":    transformer.ct_opt * 1e15,
     }
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not a number ({value})")
-    for name, value in figures.items():
-        print(f"{name} = {round(value, 4) + 0.0:.4f}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 # spicerun.py   ngspice runs of the command benches
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import re
 import subprocess
@@ -55,6 +56,15 @@ def simulate(workdir, name, deck, min_rows=1, table=None):
     if not table_path.is_file():
         raise BenchError(f"ngspice wrote no {table_path} (log in {log_path})")
     return read_table(str(table_path), min_rows=min_rows)
+
+
+def print_figures(figures):
+    """Print each figure as "name = value", after checking that every one is a number."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not a number ({value})")
+    for name, value in figures.items():
+        print(f"{name} = {round(value, 4) + 0.0:.4f}")
 
 
 def complex_at(table, name, row=0):
