@@ -14,7 +14,8 @@ xgnd     vss      0        package_ground
 vgsel    gsel_in  0        dc {vdd} pwl(0 0 1u {vdd})
 rgsel    gsel_in  gsel     50
 vrf      rf_in    0        dc 0 ac 1
-rsource  rf_in    rfin     50
+rsource  rf_in    rfpin    50
+xrfpad   rfpin    rfin     vss   package_rfin
 xlna     rfin     gsel     outp  outn  vdd  vss  lna
 vloadp   outp     loadp    0
 vloadn   outn     loadn    0
@@ -32,7 +33,7 @@ echo "supply current at the operating point, high gain: $&idd_hg A"
 ac lin 168 2.40e9 2.4835e9
 let pload  = 0.5*real((v(outp)-v(vss))*conj(i(vloadp)) + (v(outn)-v(vss))*conj(i(vloadn)))
 let gt_hg  = pload*8*50
-let s11_hg = db(2*v(rfin) - 1)
+let s11_hg = db(2*v(rfpin) - 1)
 ac lin 1001 2e9 3e9
 let pwide  = 0.5*real((v(outp)-v(vss))*conj(i(vloadp)) + (v(outn)-v(vss))*conj(i(vloadn)))
 let peak   = vecmax(pwide)
@@ -55,7 +56,7 @@ echo "supply current at the operating point, low gain: $&idd_lg A"
 ac lin 168 2.40e9 2.4835e9
 let pload  = 0.5*real((v(outp)-v(vss))*conj(i(vloadp)) + (v(outn)-v(vss))*conj(i(vloadn)))
 let gt_lg  = pload*8*50
-let s11_lg = db(2*v(rfin) - 1)
+let s11_lg = db(2*v(rfpin) - 1)
 
 * ---- start-up from a supply ramp ----------------------------------------------
 

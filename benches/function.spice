@@ -15,7 +15,8 @@ xgnd     vss      0        package_ground
 vgsel    gsel_in  0        pwl(0 0 1u {vdd} 2.9u {vdd} 2.9001u 0 3.5u 0 3.5001u {vdd})
 rgsel    gsel_in  gsel     50
 vrf      rf_in    0        dc 0 sin(0 6.325m 2.44g)
-rsource  rf_in    rfin     50
+rsource  rf_in    rfpin    50
+xrfpad   rfpin    rfin     vss   package_rfin
 xlna     rfin     gsel     outp  outn  vdd  vss  lna
 vloadp   outp     loadp    0
 vloadn   outn     loadn    0

@@ -92,7 +92,8 @@ xpkg     vpin     vdd      package
 xgnd     vss      0        package_ground
 vgsel    gsel_in  0        dc {{vdd}}
 rgsel    gsel_in  gsel     50
-rsource  rfin     0        50
+rsource  rfpin    0        50
+xrfpad   rfpin    rfin     vss   package_rfin
 xlna     rfin     gsel     outp  outn  vdd  vss  lna
 xload    outp     outn     vss   mixer_load
 

@@ -235,7 +235,8 @@ def whole(paths, kind):
 * the source resistor is noiseless: the 290 K source term is added afterwards
 {LNA_SUPPLY}
 vrf      rf_in    0        dc 0 ac 1
-rsource  rf_in    rfin     50  noisy=0
+rsource  rf_in    rfpin    50  noisy=0
+xrfpad   rfpin    rfin     vss   package_rfin
 xlna     rfin     gsel     outp  outn  vdd  vss  {cell}
 vloadp   outp     loadp    0
 vloadn   outn     loadn    0
@@ -277,7 +278,8 @@ def two_tone(paths, level_dbm):
 {LNA_SUPPLY}
 vtone1   rf_a     0        dc 0 sin(0 {amplitude:.6e} {TONES[0]:.6e})
 vtone2   rf_in    rf_a     dc 0 sin(0 {amplitude:.6e} {TONES[1]:.6e})
-rsource  rf_in    rfin     50
+rsource  rf_in    rfpin    50
+xrfpad   rfpin    rfin     vss   package_rfin
 xlna     rfin     gsel     outp  outn  vdd  vss  lna_model
 xload    outp     outn     vss   mixer_load
 

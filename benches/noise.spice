@@ -16,7 +16,8 @@ xgnd     vss      0        package_ground
 vgsel    gsel_in  0        dc {vdd} pwl(0 0 1u {vdd})
 rgsel    gsel_in  gsel     50
 vrf      rf_in    0        dc 0 ac 1
-rsource  rf_in    rfin     50  noisy=0
+rsource  rf_in    rfpin    50  noisy=0
+xrfpad   rfpin    rfin     vss   package_rfin
 xlna     rfin     gsel     outp  outn  vdd  vss  lna
 xload    outp     outn     vss   mixer_load
 

@@ -15,7 +15,8 @@ xpkg     vpin     vdd      package
 xgnd     vss      0        package_ground
 vgsel    gsel_in  0        dc {vdd} pwl(0 0 1u {vdd})
 rgsel    gsel_in  gsel     50
-vport1   rfin     0        dc 0 ac 1 portnum 1 z0 50
+vport1   rfpin    0        dc 0 ac 1 portnum 1 z0 50
+xrfpad   rfpin    rfin     vss   package_rfin
 xlna     rfin     gsel     outp  outn  vdd  vss  lna
 vport2   outp     outn     dc 0 ac 1 portnum 2 z0 100
 rfloat   outn     vss      1g

@@ -19,7 +19,8 @@ xpkg_hg     vpin_hg  vdd_hg   package
 xgnd_hg     vss_hg   0        package_ground
 rgsel_hg    vpin_hg  gsel_hg  50
 xlna_hg     rfin_hg  gsel_hg  outp_hg  outn_hg  vdd_hg  vss_hg  lna
-rsource_hg  rfin_hg  0        50
+rsource_hg  rfpin_hg 0        50
+xrfpad_hg   rfpin_hg rfin_hg  vss_hg   package_rfin
 xload_hg    outp_hg  outn_hg  vss_hg   mixer_load
 
 vsupply_lg  vpin_lg  0        pwl(0 0 {ramp_us*1u} {vdd})
@@ -27,7 +28,8 @@ xpkg_lg     vpin_lg  vdd_lg   package
 xgnd_lg     vss_lg   0        package_ground
 rgsel_lg    gsel_lg  0        50
 xlna_lg     rfin_lg  gsel_lg  outp_lg  outn_lg  vdd_lg  vss_lg  lna
-rsource_lg  rfin_lg  0        50
+rsource_lg  rfpin_lg 0        50
+xrfpad_lg   rfpin_lg rfin_lg  vss_lg   package_rfin
 xload_lg    outp_lg  outn_lg  vss_lg   mixer_load
 
 .tran 2n {(ramp_us + 6)*1u}

@@ -13,6 +13,11 @@ xls      src_coil  VSS                          coil_degen
 xtrans   drn  VDD  OUTP OUTN                    xfmr
 xdecap   VDD  VSS                               lna_decap
 
+* ESD diodes of the RFIN pad, two fingers of 25 um by 1 um each
+* (71 fF at 0 V and 31 fF at 1.8 V reverse, tt)
+xesdp    RFIN  VDD   sky130_fd_pr__diode_pd2nw_05v5  area=50 perim=104
+xesdn    VSS   RFIN  sky130_fd_pr__diode_pw2nd_05v5  area=50 perim=104
+
 * parasitics that the extraction leaves out
 * M1's distributed gate resistance, 64 fingers of 5 um contacted at both
 * ends: R_sheet W_f / (12 n L) = 48 * 5 / (12 * 64 * 0.15) = 2.1 ohm.

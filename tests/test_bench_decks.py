@@ -274,19 +274,20 @@ LNA_PINS   = ["rfin", "gsel", "outp", "outn", "vdd", "vss"]
 
 
 def supply(lna):
-    """Supply, package, range select and the LNA, common to both benches."""
+    """Supply, package, range select, RFIN pad and the LNA, common to both benches."""
     return (top(("vsupply", ("vpin", "0"), None),
                 ("vgsel", ("gsel_in", "0"), None),
                 ("rgsel", ("gsel_in", "gsel"), 50.0))
             + instance("xpkg", *PACKAGE["package"], ("vpin", "vdd"))
             + instance("xgnd", *PACKAGE["package_ground"], ("vss", "0"))
+            + instance("xrfpad", *PACKAGE["package_rfin"], ("rfpin", "rfin", "vss"))
             + instance("xlna", LNA_PINS, lna, LNA_PINS))
 
 
 def ac_bench(lna, driven=True):
     load = instance("xload", *MIXER_LOAD, ("loadp", "loadn", "vss"))
     sensed = top(("vloadp", ("outp", "loadp"), None), ("vloadn", ("outn", "loadn"), None))
-    source = top(("vrf", ("rf_in", "0"), None), ("rsource", ("rf_in", "rfin"), SOURCE_OHMS))
+    source = top(("vrf", ("rf_in", "0"), None), ("rsource", ("rf_in", "rfpin"), SOURCE_OHMS))
     return supply(lna) + sensed + load + (source if driven else []), load
 
 
@@ -317,7 +318,7 @@ def pad(selection):
 
 
 def mismatch(selection):
-    return [("rshunt1", ("rfin", "vss"), 100.0),
+    return [("rshunt1", ("rfin", "vss"), 200.0),
             ("rseries", ("rfin", "pri"), 33.0),
             ("rshunt2", ("pri", "vss"), 47.0),
             *transformer("pri", 1.414214),
@@ -353,7 +354,7 @@ def trap(selection):
 
 
 def tank(selection):
-    return [("cin", ("rfin", "in"), 5e-12),
+    return [("cin", ("rfin", "in"), 3.3e-12),
             ("rin", ("in", "vss"), 50.0),
             ("gout", ("outn", "outp", "rfin", "vss"), 20e-3),
             ("ltank", ("outp", "outn"), 2e-9),
@@ -390,19 +391,19 @@ def gain_and_match(lna, frequencies):
     power = sum(0.5 * abs(solution.v(a) - solution.v(b)) ** 2 / ohms for _, _, (a, b), ohms in load)
     available = 1.0 / (8 * SOURCE_OHMS)
     elements, _ = ac_bench(lna, driven=False)
-    impedance = solve(elements, frequencies, injections={"rfin": 1.0}).v("rfin")
+    impedance = solve(elements, frequencies, injections={"rfpin": 1.0}).v("rfpin")
     reflection = (impedance - SOURCE_OHMS) / (impedance + SOURCE_OHMS)
     return 10 * np.log10(power / available), 20 * np.log10(abs(reflection))
 
 
 def s_parameters(lna, frequencies):
-    """S of port 1 (RFIN to ground) and port 2 (OUTP to OUTN) from the open-port Z."""
+    """S of port 1 (the RFIN pin to ground) and port 2 (OUTP to OUTN) from the open-port Z."""
     elements = stability_bench(lna)
-    first = solve(elements, frequencies, injections={"rfin": 1.0})
+    first = solve(elements, frequencies, injections={"rfpin": 1.0})
     second = solve(elements, frequencies, injections={"outp": 1.0, "outn": -1.0})
     z = np.empty((len(frequencies), 2, 2), complex)
     for column, solution in enumerate((first, second)):
-        z[:, 0, column] = solution.v("rfin")
+        z[:, 0, column] = solution.v("rfpin")
         z[:, 1, column] = solution.v("outp") - solution.v("outn")
     scale = np.diag(1 / np.sqrt(PORT_OHMS))
     normalized = scale @ z @ scale

@@ -103,7 +103,7 @@ def sheets(tmp_path):
 # ---- tests -------------------------------------------------------------------------
 
 def test_reference_is_read(reference):
-    assert len(reference["lna"][1]) == 7 and len(reference["lna_core"][1]) == 4
+    assert len(reference["lna"][1]) == 9 and len(reference["lna_core"][1]) == 4
     assert reference["lna"][1]["rgate"] == ("r 2.1", ["gate_coil", "gin"])
 
 

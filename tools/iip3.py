@@ -151,7 +151,8 @@ def deck(run):
         top = "rf_in" if index == len(run.tones) - 1 else f"tone{index}"
         lines.append(f"{'vtone' + str(index):<8} {top:<8} {node:<8} dc 0 sin(0 {amplitude:.6e} {freq:.6e} {start:.6e})")
         node = top
-    lines += ["rsource  rf_in    rfin     50",
+    lines += ["rsource  rf_in    rfpin    50",
+              "xrfpad   rfpin    rfin     vss   package_rfin",
               "xlna     rfin     gsel     outp  outn  vdd  vss  lna",
               "vloadp   outp     loadp    0",
               "vloadn   outn     loadn    0",

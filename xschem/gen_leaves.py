@@ -23,7 +23,7 @@ DRAIN_CAP_SIDE = 9.5
 BIAS_RES_L     = 20
 
 FREQUENCY      = 2.44e9
-GATE_COIL      = (8.6e-9, 15)
+GATE_COIL      = (7.9e-9, 15)
 DEGEN_COIL     = (0.35e-9, 10)
 
 BARE_CAPS      = 6
@@ -161,7 +161,7 @@ def lna_decap():
 def main(folder):
     lna_stage().write(os.path.join(folder, "lna_stage.sch"))
     coil("coil_gate", "gate coil, lumped", GATE_COIL,
-         "with L_s and the input wiring tunes the input to 2.44 GHz").write(
+         "with the RFIN bond and pad, L_s and the wiring tunes the input").write(
         os.path.join(folder, "coil_gate.sch"))
     coil("coil_degen", "degeneration coil, lumped", DEGEN_COIL,
          "with the source route and the ground bonds sets the 50 ohm input resistance").write(

@@ -15,6 +15,7 @@ DEVICE_PINS = {
     "devices/res.sym":     {"P": (0, -30, "top"), "M": (0, 30, "bottom")},
     "devices/ind.sym":     {"p": (0, -30, "top"), "m": (0, 30, "bottom")},
     "devices/vsource.sym": {"p": (0, -30, "top"), "m": (0, 30, "bottom")},
+    "sky130_fd_pr/diode.sym": {"d0": (0, 30, "bottom"), "d1": (0, -30, "top")},
 }
 
 
@@ -176,6 +177,9 @@ SYMBOLS = [
         left=("PIN",), right=("DIE",), half_width=70, netlist_name="package", caption="package"),
     box("package_ground", "ground down-bonds of the package, benches only", ("DIE", "BOARD"),
         top=("DIE",), bottom=("BOARD",), half_width=70, netlist_name="package_ground", caption="package"),
+    box("package_rfin", "RFIN bond wire and pad, benches only", ("PIN", "DIE", "VSS"),
+        left=("PIN",), right=("DIE",), bottom=("VSS",), half_width=70, netlist_name="package_rfin",
+        caption="package"),
     box("mixer_load", "mixer input fixture, benches only", ("P", "N", "VSS"),
         left=("P", "N"), bottom=("VSS",), half_width=80, netlist_name="mixer_load"),
 ]
@@ -262,6 +266,10 @@ def lna():
     sheet.place("coil_degen.sym", 1050, 560, "xls", {"A": "src_coil", "B": "VSS"})
     sheet.place("xfmr.sym", 1300, 60, "xtrans", {"P1": "drn", "P2": "VDD", "S1": "OUTP", "S2": "OUTN"})
     sheet.place("lna_decap.sym", 1300, 360, "xdecap", {"VDD": "VDD", "VSS": "VSS"})
+    sheet.place("sky130_fd_pr/diode.sym", 100, -120, "xesdp", {"d0": "RFIN", "d1": "VDD"},
+                "model=diode_pd2nw_05v5 area=50 perim=104 spiceprefix=\"\"")
+    sheet.place("sky130_fd_pr/diode.sym", 100, 240, "xesdn", {"d0": "VSS", "d1": "RFIN"},
+                "model=diode_pw2nd_05v5 area=50 perim=104 spiceprefix=\"\"")
 
     sheet.text("Parasitics that the extraction leaves out", 250, 300, 0.3)
     sheet.text("M1's distributed gate resistance, 64 fingers of 5 um contacted at both\n"
@@ -286,7 +294,7 @@ echo \\"supply current at the operating point, high gain: $&idd_hg A\\"
 ac lin 301 1e9 4e9
 let pload   = 0.5*real((v(outp)-v(vss))*conj(i(vloadp)) + (v(outn)-v(vss))*conj(i(vloadn)))
 let gain_db = 10*log10(pload*8*50)
-let s11_db  = db(2*v(rfin) - 1)
+let s11_db  = db(2*v(rfpin) - 1)
 
 if op1.idd_hg < idd_design/2
   echo \\"operating point under half the design current: no figures printed\\"
@@ -309,7 +317,8 @@ def lna_tb():
 
     # source and range select
     sheet.place("devices/vsource.sym", 100, 180, "vrf", {"p": "rf_in", "m": "0"}, "value=\"dc 0 ac 1\"")
-    sheet.place("devices/res.sym", 300, 110, "rsource", {"P": "rf_in", "M": "rfin"}, "value=50 m=1", 3)
+    sheet.place("devices/res.sym", 300, 110, "rsource", {"P": "rf_in", "M": "rfpin"}, "value=50 m=1", 3)
+    sheet.place("package_rfin.sym", 450, 110, "xrfpad", {"PIN": "rfpin", "DIE": "rfin", "VSS": "vss"})
     sheet.place("devices/vsource.sym", 100, 380, "vgsel", {"p": "gsel_in", "m": "0"}, "value=\"dc 1.8\"")
     sheet.place("devices/res.sym", 300, 300, "rgsel", {"P": "gsel_in", "M": "gsel"}, "value=50 m=1", 3)
 

@@ -68,6 +68,16 @@ N 1300 310 1300 290 {lab=VDD}
 C {devices/lab_pin.sym} 1300 290 3 1 {name=xdecap_VDD lab=VDD}
 N 1300 410 1300 430 {lab=VSS}
 C {devices/lab_pin.sym} 1300 430 1 1 {name=xdecap_VSS lab=VSS}
+C {sky130_fd_pr/diode.sym} 100 -120 0 0 {name=xesdp model=diode_pd2nw_05v5 area=50 perim=104 spiceprefix=""}
+N 100 -90 100 -70 {lab=RFIN}
+C {devices/lab_pin.sym} 100 -70 1 1 {name=xesdp_d0 lab=RFIN}
+N 100 -150 100 -170 {lab=VDD}
+C {devices/lab_pin.sym} 100 -170 3 1 {name=xesdp_d1 lab=VDD}
+C {sky130_fd_pr/diode.sym} 100 240 0 0 {name=xesdn model=diode_pw2nd_05v5 area=50 perim=104 spiceprefix=""}
+N 100 270 100 290 {lab=VSS}
+C {devices/lab_pin.sym} 100 290 1 1 {name=xesdn_d0 lab=VSS}
+N 100 210 100 190 {lab=RFIN}
+C {devices/lab_pin.sym} 100 190 3 1 {name=xesdn_d1 lab=RFIN}
 T {Parasitics that the extraction leaves out} 250 300 0 0 0.3 0.3 {}
 T {M1's distributed gate resistance, 64 fingers of 5 um contacted at both
 ends: R_sheet W_f / (12 n L) = 48 * 5 / (12 * 64 * 0.15) = 2.1 ohm.

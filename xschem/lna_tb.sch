@@ -47,8 +47,15 @@ C {devices/gnd.sym} 100 230 0 0 {name=vrf_m lab=0}
 C {devices/res.sym} 300 110 3 0 {name=rsource value=50 m=1}
 N 270 110 250 110 {lab=rf_in}
 C {devices/lab_pin.sym} 250 110 0 0 {name=rsource_P lab=rf_in}
-N 330 110 350 110 {lab=rfin}
-C {devices/lab_pin.sym} 350 110 0 1 {name=rsource_M lab=rfin}
+N 330 110 350 110 {lab=rfpin}
+C {devices/lab_pin.sym} 350 110 0 1 {name=rsource_M lab=rfpin}
+C {package_rfin.sym} 450 110 0 0 {name=xrfpad}
+N 360 110 340 110 {lab=rfpin}
+C {devices/lab_pin.sym} 340 110 0 0 {name=xrfpad_PIN lab=rfpin}
+N 540 110 560 110 {lab=rfin}
+C {devices/lab_pin.sym} 560 110 0 1 {name=xrfpad_DIE lab=rfin}
+N 450 160 450 180 {lab=vss}
+C {devices/lab_pin.sym} 450 180 1 1 {name=xrfpad_VSS lab=vss}
 C {devices/vsource.sym} 100 380 0 0 {name=vgsel value="dc 1.8"}
 N 100 350 100 330 {lab=gsel_in}
 C {devices/lab_pin.sym} 100 330 3 1 {name=vgsel_p lab=gsel_in}
@@ -99,7 +106,7 @@ echo \\"supply current at the operating point, high gain: $&idd_hg A\\"
 ac lin 301 1e9 4e9
 let pload   = 0.5*real((v(outp)-v(vss))*conj(i(vloadp)) + (v(outn)-v(vss))*conj(i(vloadn)))
 let gain_db = 10*log10(pload*8*50)
-let s11_db  = db(2*v(rfin) - 1)
+let s11_db  = db(2*v(rfpin) - 1)
 
 if op1.idd_hg < idd_design/2
   echo \\"operating point under half the design current: no figures printed\\"

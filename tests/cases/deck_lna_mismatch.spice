@@ -3,7 +3,7 @@
 .subckt lna RFIN GSEL OUTP OUTN VDD VSS
 
 * pi pad
-rshunt1  RFIN  VSS   100
+rshunt1  RFIN  VSS   200
 rseries  RFIN  pri   33
 rshunt2  pri   VSS   47
 

@@ -3,7 +3,7 @@
 .subckt lna RFIN GSEL OUTP OUTN VDD VSS
 
 * input termination through a coupling capacitor
-cin      RFIN  in    5p
+cin      RFIN  in    3.3p
 rin      in    VSS   50
 
 * transconductor into the tank
