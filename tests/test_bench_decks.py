@@ -17,15 +17,17 @@ VDD            = 1.8
 DESIGN_CURRENT = 6.1e-3
 SOURCE_OHMS    = 50.0
 PORT_OHMS      = (50.0, 100.0)
+MIXER_OHMS     = (50.0, 200.0)
 BAND           = (2.40e9, 2.4835e9)
 MU_SPAN        = (0.1e9, 10e9)
 
 GAIN_TOLERANCE_DB = 0.02
+ISOLATION_FLOOR_DB = -200.0
 MU_TOLERANCE      = 1e-3
 CURRENT_TOLERANCE = 1e-3
 
 AC_FIGURES        = ["gain_hg_db", "gain_lg_db", "step_db", "s11_hg_db", "s11_lg_db", "peak_hg_ghz"]
-STABILITY_FIGURES = ["mu_hg_min", "mu_lg_min"]
+STABILITY_FIGURES = ["mu_hg_min", "mu_lg_min", "s12_hg_db", "s12_lg_db", "s22_hg_db", "s22_lg_db"]
 CURRENTS          = ["idd_op_hg_ma", "idd_op_lg_ma", "idd_ramp_ma"]
 
 # includes other than the LNA, and what the copy takes instead (None drops the line)
@@ -161,14 +163,23 @@ def ac_grids():
     return np.linspace(*band[2:], band[1]), np.linspace(*wide[2:], wide[1])
 
 
+def stability_grids(spacing):
+    grids = [grid for grid in sweeps(bench_text("stability"), "sp") if grid[0] == spacing]
+    assert len(grids) == 2 and len(set(grids)) == 1, f"the two ranges get different {spacing} sweeps"
+    return grids[0]
+
+
 def mu_grid():
-    grids = sweeps(bench_text("stability"), "sp")
-    assert len(grids) == 2 and len(set(grids)) == 1, "the two ranges are swept over different grids"
-    spacing, points, start, stop = grids[0]
-    assert spacing == "dec"
+    spacing, points, start, stop = stability_grids("dec")
     assert (start, stop) == pytest.approx(MU_SPAN, abs=1.0)
     steps = np.arange(int(math.floor(points * math.log10(stop / start) + 1e-6)) + 1)
     return start * 10.0 ** (steps / points)
+
+
+def port_grid():
+    _, points, start, stop = stability_grids("lin")
+    assert (start, stop) == pytest.approx(BAND, abs=1.0), "the port sweep does not span the band"
+    return np.linspace(start, stop, points)
 
 
 # ---- nodal analysis ----------------------------------------------------------------
@@ -256,6 +267,8 @@ def instance(prefix, pins, elements, nodes):
     placed = []
     for name, local_pins, value in elements:
         kind = name[0].upper()
+        if kind == "B":
+            kind = "G"
         if kind == "F":
             value = (f"{prefix}.{value[0]}", value[1])
         placed.append((kind, f"{prefix}.{name}", tuple(rename(node) for node in local_pins), value))
@@ -370,6 +383,23 @@ def single(selection):
             ("rbias", ("vdd", "vss"), 257.0)]
 
 
+def reverse(selection):
+    filtered = "fa" if selection == "hg" else "fb"
+    return [("rin", ("rfin", "vss"), 50.0),
+            ("gout", ("outn", "outp", "rfin", "vss"), 20e-3),
+            ("rout", ("outp", "outn"), 200.0),
+            ("ebuf", ("bo", "vss", "outp", "outn"), 1.0),
+            ("la", ("bo", "ma"), 10e-9),
+            ("ca", ("ma", "fa"), 0.5e-12),
+            ("ra", ("fa", "vss"), 20.0),
+            ("lb", ("bo", "mb"), 10e-9),
+            ("cb", ("mb", "fb"), 0.369e-12),
+            ("rb", ("fb", "vss"), 20.0),
+            ("brev", ("rfin", "vss", filtered, "vss"), 2e-3),
+            ("bload", ("outp", "outn", filtered, "vss"), 3e-3),
+            ("rbias", ("vdd", "vss"), 257.0)]
+
+
 NETWORKS = {
     "deck_lna_pad.spice":      pad,
     "deck_lna_mismatch.spice": mismatch,
@@ -377,6 +407,7 @@ NETWORKS = {
     "deck_lna_trap.spice":     trap,
     "deck_lna_tank.spice":     tank,
     "deck_lna_single.spice":   single,
+    "deck_lna_reverse.spice":  reverse,
 }
 BALANCED = ["deck_lna_pad.spice", "deck_lna_mismatch.spice", "deck_lna_range.spice",
             "deck_lna_trap.spice", "deck_lna_tank.spice"]
@@ -396,7 +427,7 @@ def gain_and_match(lna, frequencies):
     return 10 * np.log10(power / available), 20 * np.log10(abs(reflection))
 
 
-def s_parameters(lna, frequencies):
+def s_parameters(lna, frequencies, ohms=PORT_OHMS):
     """S of port 1 (the RFIN pin to ground) and port 2 (OUTP to OUTN) from the open-port Z."""
     elements = stability_bench(lna)
     first = solve(elements, frequencies, injections={"rfpin": 1.0})
@@ -405,7 +436,7 @@ def s_parameters(lna, frequencies):
     for column, solution in enumerate((first, second)):
         z[:, 0, column] = solution.v("rfpin")
         z[:, 1, column] = solution.v("outp") - solution.v("outn")
-    scale = np.diag(1 / np.sqrt(PORT_OHMS))
+    scale = np.diag(1 / np.sqrt(ohms))
     normalized = scale @ z @ scale
     identity = np.eye(2)
     return (normalized - identity) @ np.linalg.inv(normalized + identity)
@@ -444,10 +475,24 @@ def expected_currents(network):
     return {"idd_op_hg_ma": [high], "idd_op_lg_ma": [low], "idd_ramp_ma": [high]}
 
 
+def isolation_db(s):
+    return 20 * np.log10(abs(s[:, 0, 1]) + 1e-20)
+
+
+def output_match_db(s):
+    return 20 * np.log10(abs(s[:, 1, 1]))
+
+
 def expected_stability(network):
-    grid = mu_grid()
-    return {f"mu_{selection}_min": [mu_factor(s_parameters(network(selection), grid)).min()]
-            for selection in ("hg", "lg")}
+    grid, band = mu_grid(), port_grid()
+    figures = {}
+    for selection in ("hg", "lg"):
+        figures[f"mu_{selection}_min"] = [mu_factor(s_parameters(network(selection), grid)).min()]
+    for selection in ("hg", "lg"):
+        s = s_parameters(network(selection), band, MIXER_OHMS)
+        figures[f"s12_{selection}_db"] = [isolation_db(s).max()]
+        figures[f"s22_{selection}_db"] = [output_match_db(s).max()]
+    return figures
 
 
 def tolerance(name):
@@ -461,12 +506,20 @@ def tolerance(name):
     return dict(abs=GAIN_TOLERANCE_DB)
 
 
+def agrees(name, got, values):
+    # a unilateral network's S12 is numerical noise on both sides, so under the
+    # floor only the side of the floor is compared
+    if name.startswith("s12_") and len(got) == len(values) == 1 and values[0] < ISOLATION_FLOOR_DB:
+        return got[0] < ISOLATION_FLOOR_DB
+    return len(got) == len(values) and got == pytest.approx(values, **tolerance(name))
+
+
 def differences(printed, expected):
     """One line for every figure that is missing or off its known answer."""
     lines = []
     for name, values in expected.items():
         got = printed.get(name, [])
-        if len(got) != len(values) or got != pytest.approx(values, **tolerance(name)):
+        if not agrees(name, got, values):
             lines.append(f"{name}: printed {got}, known answer {[round(float(value), 5) for value in values]}")
     return lines
 
@@ -507,6 +560,22 @@ def test_cases_tell_the_faults_apart():
     s = s_parameters(mismatch("hg"), mu_grid())
     assert abs(mu_factor(s, port=2).min() / mu_factor(s).min() - 1) > 10 * MU_TOLERANCE
 
+    # S12 against S21, S22 against S11, and S22 against 100 ohm in place of 200 ohm
+    margin = 5 * GAIN_TOLERANCE_DB
+    s = s_parameters(ranged("hg"), port_grid(), MIXER_OHMS)
+    assert isolation_db(s).max() < 20 * np.log10(abs(s[:, 1, 0])).max() - 10
+    s = s_parameters(mismatch("hg"), port_grid(), MIXER_OHMS)
+    assert output_match_db(s).max() > 20 * np.log10(abs(s[:, 0, 0])).max() + 5
+    s, unscaled = (s_parameters(pad("hg"), port_grid(), ohms) for ohms in (MIXER_OHMS, PORT_OHMS))
+    assert output_match_db(s).max() > output_match_db(unscaled).max() + 10
+
+    # worst S12 and S22 at the first band point in high gain and at the last in low gain
+    for pick in (isolation_db, output_match_db):
+        first, last = (pick(s_parameters(reverse(selection), port_grid(), MIXER_OHMS))
+                       for selection in ("hg", "lg"))
+        assert first.argmax() == 0 and first[0] > first[-1] + 1
+        assert last.argmax() == len(last) - 1 and last[-1] > last[0] + 1
+
     # both ranges differ in gain, step, match and mu
     figures = expected_ac(ranged)
     assert figures["step_db"][0] > 5
@@ -516,7 +585,6 @@ def test_cases_tell_the_faults_apart():
     assert abs(mu["mu_hg_min"][0] / mu["mu_lg_min"][0] - 1) > 10 * MU_TOLERANCE
 
     # worst points inside the band and the mu span
-    margin = 5 * GAIN_TOLERANCE_DB
     gain, match = gain_and_match(trap("hg"), band)
     assert gain.min() < min(gain[0], gain[-1]) - margin
     assert match.max() > max(match[0], match[-1]) + margin
@@ -547,7 +615,7 @@ def test_ac_known_answers(simulate, case):
     assert not wrong, f"ac bench on {case}:\n" + "\n".join(wrong)
 
 
-@pytest.mark.parametrize("case", BALANCED + ["deck_lna_single.spice"])
+@pytest.mark.parametrize("case", BALANCED + ["deck_lna_single.spice", "deck_lna_reverse.spice"])
 def test_stability_known_answers(simulate, case):
     printed = figures_of(simulate("stability", case))
     expected = {**expected_stability(NETWORKS[case]), **expected_currents(NETWORKS[case])}
