@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* noise.spice   high-gain noise figure of the LNA
+* noise.spice   noise figure of the LNA in both ranges
 * ----------------------------------------------------------------------------
 
 .include spice/lna.spice
@@ -27,10 +27,12 @@ set wr_vecnames
 set wr_singlescale
 let idd_design = 6.1e-3
 
+* ---- high gain ---------------------------------------------------------------
+
 op
-let idd = -i(vsupply)
-let idd_ma = idd*1e3
-echo "idd_op_hg_ma = $&idd_ma"
+let idd_hg = -i(vsupply)
+let idd_hg_ma = idd_hg*1e3
+echo "idd_op_hg_ma = $&idd_hg_ma"
 
 * band, for the figure
 noise v(outp,outn) vrf lin 168 2.40e9 2.4835e9
@@ -39,6 +41,20 @@ noise v(outp,outn) vrf lin 168 2.40e9 2.4835e9
 noise v(outp,outn) vrf lin 2 2.4395e9 2.4405e9 1
 setplot noise4
 wrdata noise_devices.txt all
+
+* ---- low gain ----------------------------------------------------------------
+
+* Every .noise takes an operating point of its own, which moves the plot
+* numbers, so the low-gain plots are found by name.
+alter vgsel dc = 0
+op
+set lowgain_op = $curplot
+let idd_lg = -i(vsupply)
+let idd_lg_ma = idd_lg*1e3
+echo "idd_op_lg_ma = $&idd_lg_ma"
+noise v(outp,outn) vrf lin 168 2.40e9 2.4835e9
+setplot previous
+set lowgain_noise = $curplot
 
 * ---- start-up from a supply ramp ----------------------------------------------
 
@@ -51,13 +67,16 @@ meas tran idd_ramp avg i(vsupply) from=3.5u to=4u
 let ramp_ma = -idd_ramp*1e3
 echo "idd_ramp_ma = $&ramp_ma"
 
-* ---- figure ------------------------------------------------------------------
+* ---- figures -----------------------------------------------------------------
 
-if (op1.idd < idd_design/2) | (ramp_ma < idd_design*1e3/2)
+let idd_lg_op = {$lowgain_op}.idd_lg
+if (op1.idd_hg < idd_design/2) | (idd_lg_op < idd_design/2) | (ramp_ma < idd_design*1e3/2)
   echo "operating point under half the design current: no noise written"
 else
   setplot noise1
   wrdata noise_hg.txt inoise_spectrum
+  setplot $lowgain_noise
+  wrdata noise_lg.txt inoise_spectrum
 end
 .endc
 .end
