@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* power.spice   idle supply power in each range
+* power.spice   idle supply power and current in each range
 * ----------------------------------------------------------------------------
 
 .include spice/lna.spice
@@ -29,10 +29,14 @@ run
 let supply_mw = -v(vpin)*i(vsupply)*1e3
 meas tran power_hg  avg supply_mw from=3u to=4u
 meas tran power_lg  avg supply_mw from=6u to=7u
+meas tran supply_hg avg i(vsupply) from=3u to=4u
+meas tran supply_lg avg i(vsupply) from=6u to=7u
 meas tran branch_hg avg xlna.xcore.xbias_ksource from=3u to=4u
 meas tran branch_lg avg xlna.xcore.xbias_ksource from=6u to=7u
 echo "branch_hg_v = $&branch_hg"
 echo "branch_lg_v = $&branch_lg"
+let idd_hg_ma = -supply_hg*1e3
+let idd_lg_ma = -supply_lg*1e3
 
 * A bias that never started draws almost nothing, which would pass, so the
 * figure needs the beta multiplier's branch current (the voltage across its
@@ -42,6 +46,8 @@ if (branch_hg < branch_design/2) | (branch_lg < branch_design/2)
 else
   echo "power_mw = $&power_hg"
   echo "power_mw = $&power_lg"
+  echo "idd_hg_ma = $&idd_hg_ma"
+  echo "idd_lg_ma = $&idd_lg_ma"
 end
 .endc
 .end

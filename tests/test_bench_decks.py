@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_bench_decks.py   known answers of the ac and stability benches
+# test_bench_decks.py   known answers of the ac, stability and power benches
 # ----------------------------------------------------------------------------
 
 import math
@@ -29,6 +29,7 @@ CURRENT_TOLERANCE = 1e-3
 AC_FIGURES        = ["gain_hg_db", "gain_lg_db", "step_db", "s11_hg_db", "s11_lg_db", "peak_hg_ghz"]
 STABILITY_FIGURES = ["mu_hg_min", "mu_lg_min", "s12_hg_db", "s12_lg_db", "s22_hg_db", "s22_lg_db"]
 CURRENTS          = ["idd_op_hg_ma", "idd_op_lg_ma", "idd_ramp_ma"]
+POWER_FIGURES     = ["power_mw", "idd_hg_ma", "idd_lg_ma"]
 
 # includes other than the LNA, and what the copy takes instead (None drops the line)
 INCLUDES = {
@@ -40,6 +41,10 @@ INCLUDES = {
     "stability": {
         "benches/package.spice":      ROOT / "benches" / "package.spice",
         "benches/bias_nodeset.spice": None,
+    },
+    "power": {
+        "benches/package.spice":      ROOT / "benches" / "package.spice",
+        "benches/mixer_load.spice":   CASES / "deck_mixer_load.spice",
     },
 }
 
@@ -95,7 +100,7 @@ LINE   = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=(.*)$")
 NUMBER = re.compile(r"\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*")
 
 
-def read_figures(text, names=AC_FIGURES + STABILITY_FIGURES + CURRENTS):
+def read_figures(text, names=AC_FIGURES + STABILITY_FIGURES + CURRENTS + POWER_FIGURES):
     """Every value printed as `name = number` for the names given, in order."""
     figures = {}
     for line in text.splitlines():
@@ -308,8 +313,13 @@ def stability_bench(lna):
     return supply(lna) + top(("rfloat", ("outn", "vss"), 1e9))
 
 
-def supply_current(lna, gsel):
-    elements, _ = ac_bench(lna)
+def power_bench(lna):
+    load = instance("xload", *MIXER_LOAD, ("outp", "outn", "vss"))
+    return supply(lna) + load + top(("rsource", ("rfpin", "0"), SOURCE_OHMS))
+
+
+def supply_current(lna, gsel, bench=None):
+    elements = bench(lna) if bench else ac_bench(lna)[0]
     return -solve(elements, [0.0], {"vsupply": VDD, "vgsel": gsel}).i("vsupply")[0].real
 
 
@@ -398,6 +408,13 @@ def reverse(selection):
             ("brev", ("rfin", "vss", filtered, "vss"), 2e-3),
             ("bload", ("outp", "outn", filtered, "vss"), 3e-3),
             ("rbias", ("vdd", "vss"), 257.0)]
+
+
+def powered(selection):
+    return [("rbias", ("vdd", "vss"), 300.0),
+            ("glow", ("vdd", "vss", "vdd", "gsel"), 0.5e-3),
+            ("rtop", ("vdd", "xcore.xbias_ksource"), 19e3),
+            ("rbottom", ("xcore.xbias_ksource", "vss"), 1e3)]
 
 
 NETWORKS = {
@@ -498,7 +515,7 @@ def expected_stability(network):
 def tolerance(name):
     if name.startswith("mu_"):
         return dict(rel=MU_TOLERANCE)
-    if name.startswith("idd_"):
+    if name.startswith("idd_") or name.startswith("power_"):
         return dict(rel=CURRENT_TOLERANCE)
     if name == "peak_hg_ghz":
         _, wide = ac_grids()
@@ -637,6 +654,17 @@ def test_ac_single_ended_output(simulate):
         "ground bonds adds v(vss) times that current to the figure.")
 
 
+def test_power_known_answers(simulate):
+    # the ramp and GSEL edge of the bench settle long before the windows
+    printed = figures_of(simulate("power", "deck_lna_power.spice"))
+    high, low = (supply_current(powered(None), gsel, power_bench) for gsel in (VDD, 0.0))
+    assert low > high * 1.1
+    expected = {"power_mw": [VDD * high * 1e3, VDD * low * 1e3],
+                "idd_hg_ma": [high * 1e3], "idd_lg_ma": [low * 1e3]}
+    wrong = differences(printed, expected)
+    assert not wrong, "power bench on deck_lna_power.spice:\n" + "\n".join(wrong)
+
+
 # ---- bad input -----------------------------------------------------------------------------
 
 # bias resistance at the high-gain and low-gain operating points and after the ramp
@@ -660,6 +688,13 @@ def test_low_supply_current_prints_no_figure(simulate, bench, figures, case):
     expected = dict(zip(["idd_op_hg_ma", "idd_op_lg_ma", "idd_ramp_ma"], [[current] for current in currents]))
     wrong = differences(printed, expected)
     assert not wrong, f"{bench} bench on {case}:\n" + "\n".join(wrong)
+
+
+def test_dead_bias_prints_no_power(simulate):
+    result = simulate("power", "deck_lna_power_dead.spice")
+    printed = figures_of(result)
+    assert not set(printed) & set(POWER_FIGURES), f"power printed with a dead bias branch: {printed}"
+    assert "bias branch under half its design current" in result.stdout
 
 
 @pytest.mark.parametrize("bench", ["ac", "stability"])
