@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_bench_decks.py   known answers of the ac, stability and power benches
+# test_bench_decks.py   known answers of the small-signal, power and GSEL benches
 # ----------------------------------------------------------------------------
 
 import math
@@ -9,6 +9,9 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+
+from lnameas.thresholds import thresholds
+from lnameas.wrdata import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -45,6 +48,11 @@ INCLUDES = {
     "power": {
         "benches/package.spice":      ROOT / "benches" / "package.spice",
         "benches/mixer_load.spice":   CASES / "deck_mixer_load.spice",
+    },
+    "gsel": {
+        "benches/package.spice":      ROOT / "benches" / "package.spice",
+        "benches/mixer_load.spice":   CASES / "deck_mixer_load.spice",
+        "benches/bias_nodeset.spice": None,
     },
 }
 
@@ -89,6 +97,7 @@ def simulate(tmp_path_factory):
             deck.write_text(make_copy(bench_text(bench), bench, lna_case))
             runs[bench, lna_case] = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
                                                    capture_output=True, text=True, timeout=60)
+            runs[bench, lna_case].workdir = workdir
         return runs[bench, lna_case]
 
     return run
@@ -688,6 +697,27 @@ def test_low_supply_current_prints_no_figure(simulate, bench, figures, case):
     expected = dict(zip(["idd_op_hg_ma", "idd_op_lg_ma", "idd_ramp_ma"], [[current] for current in currents]))
     wrong = differences(printed, expected)
     assert not wrong, f"{bench} bench on {case}:\n" + "\n".join(wrong)
+
+
+def test_gsel_known_thresholds(simulate):
+    result = simulate("gsel", "deck_lna_gsel.spice")
+    printed = read_figures(result.stdout, ["idd_least_ma"])
+    assert printed["idd_least_ma"] == pytest.approx([supply_current([("rbias", ("vdd", "vss"), 257.0)], VDD) * 1e3],
+                                                    rel=CURRENT_TOLERANCE)
+    up, down = (read_table(str(result.workdir / f"gsel_{sweep}.txt")) for sweep in ("up", "down"))
+    assert up.column("gsel")[0] == pytest.approx(0, abs=1e-9) and up.column("gsel")[-1] == pytest.approx(VDD)
+    assert down.column("gsel")[0] == pytest.approx(VDD) and down.column("gsel")[-1] == pytest.approx(0, abs=1e-9)
+    figures = thresholds(up, down, "gsel", "vsteer", VDD)
+    # vsteer = 0.6 (1 - tanh((GSEL - 0.8 V) / 20 mV)) in the case
+    offset = 0.02 * np.arctanh(0.8)
+    assert figures["gsel_vil_v"] == pytest.approx(0.8 - offset, abs=1e-3)
+    assert figures["gsel_vih_v"] == pytest.approx(0.8 + offset, abs=1e-3)
+
+
+def test_gsel_low_current_writes_no_sweep(simulate):
+    result = simulate("gsel", "deck_lna_gsel_low.spice")
+    assert "under half the design current" in result.stdout
+    assert not list(result.workdir.glob("gsel_*.txt"))
 
 
 def test_dead_bias_prints_no_power(simulate):
