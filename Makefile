@@ -17,7 +17,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
-.PHONY: all help pdk netlists venv model test signoff typical plots schematics views layout layout-plot pex margins crossings iip3 clean
+.PHONY: all help pdk netlists venv model test signoff typical plots schematics views layout layout-plot pex margins crossings characteristics iip3 clean
 all: netlists ## leaf netlists (the default target)
 
 help: ## list the targets
@@ -148,6 +148,9 @@ margins: pdk netlists venv ## saturation margins of every device at the corners 
 crossings: pdk netlists venv pex ## shortest benches at the crossing corners (doc/crossings.rst)
 	@[ -f tools/crossings.py ] || { echo "tools/crossings.py is missing: the crossings target has no script yet" >&2; exit 1; }
 	$(VENVPATH) python3 tools/crossings.py
+
+characteristics: pdk netlists venv pex ## every bench at the five corners and the step over 30 seeds (doc/characteristics.rst)
+	$(VENVPATH) python3 tools/characteristics.py
 
 iip3: pdk netlists venv ## IIP3 and P1dB of both ranges at tt on the schematic core (doc/iip3.rst)
 	@[ -f tools/iip3.py ] || { echo "tools/iip3.py is missing: the iip3 target has no script yet" >&2; exit 1; }
