@@ -23,7 +23,7 @@ all: netlists ## leaf netlists (the default target)
 help: ## list the targets
 	@echo "make TARGET, where TARGET is one of:"
 	@sed -nE 's/^([a-z][a-z0-9-]*):[^#=]*## (.*)$$/\1\t\2/p' $(MAKEFILE_LIST) \
-	  | while IFS=$$'\t' read -r target text; do printf '  %-11s %s\n' "$$target" "$$text"; done
+	  | while IFS=$$'\t' read -r target text; do printf '  %-15s %s\n' "$$target" "$$text"; done
 	@echo "Targets that netlist, simulate or draw need PDK_ROOT, the folder that holds sky130A."
 
 # ---- the kit ---------------------------------------------------------------------
@@ -149,7 +149,8 @@ crossings: pdk netlists venv pex ## shortest benches at the crossing corners (do
 	@[ -f tools/crossings.py ] || { echo "tools/crossings.py is missing: the crossings target has no script yet" >&2; exit 1; }
 	$(VENVPATH) python3 tools/crossings.py
 
-characteristics: pdk netlists venv pex ## every bench at the five corners and the step over 30 seeds (doc/characteristics.rst)
+characteristics: pdk netlists venv pex ## datasheet figures at the five corners and over 30 seeds (doc/characteristics.rst)
+	@[ -f tools/characteristics.py ] || { echo "tools/characteristics.py is missing: the characteristics target has no script yet" >&2; exit 1; }
 	$(VENVPATH) python3 tools/characteristics.py
 
 iip3: pdk netlists venv ## IIP3 and P1dB of both ranges at tt on the schematic core (doc/iip3.rst)

@@ -25,10 +25,10 @@ NO_KIT = "PDK_ROOT is not set: point it at the folder that holds sky130A"
 
 # the targets of the design review; make help must name each
 TARGETS = ["all", "netlists", "venv", "test", "signoff", "typical", "plots", "schematics", "clean",
-           "layout", "pex", "margins", "crossings", "help"]
+           "layout", "pex", "margins", "crossings", "characteristics", "help"]
 # every target that netlists, simulates or draws
 NEED_KIT = ["build/netlist/lna_stage.spice", "netlists", "all", "test", "typical", "signoff",
-            "plots", "layout", "pex", "margins", "crossings"]
+            "plots", "layout", "pex", "margins", "crossings", "characteristics"]
 
 
 def make(tree, *arguments, env=None, kit=None):
@@ -231,7 +231,8 @@ def test_typical_passes_when_signoff_sim_passes(built, kit, tmp_path, quiet):
 
 @pytest.mark.parametrize("target, missing", [("layout", "layout/lna_core.tcl"),
                                              ("margins", "tools/margins.py"),
-                                             ("crossings", "tools/crossings.py")])
+                                             ("crossings", "tools/crossings.py"),
+                                             ("characteristics", "tools/characteristics.py")])
 def test_new_target_without_script_fails_plainly(built, kit, target, missing):
     (built["tree"] / missing).unlink(missing_ok=True)
     result = make(built["tree"], target, kit=kit, env=built["env"])
@@ -239,7 +240,7 @@ def test_new_target_without_script_fails_plainly(built, kit, target, missing):
     assert f"{missing} is missing" in result.stderr
 
 
-@pytest.mark.parametrize("target", ["margins", "crossings"])
+@pytest.mark.parametrize("target", ["margins", "crossings", "characteristics"])
 @pytest.mark.parametrize("rc", [0, 3])
 def test_new_target_runs_its_script(built, kit, target, rc):
     marker = built["tree"] / f"{target}.ran"
