@@ -36,11 +36,21 @@ Magic cell, and the parts at the top level that stay outside it.
                             +-----------------------------------------------+
                               SRC --[coil_degen]-- VSS     VDD --[lna_decap]-- VSS
 
-The figures in this datasheet come from the runs named beside them. "Extracted"
-means Magic's netlist of the drawn core with its wiring capacitance, with
-the coils and transformer as lumped models and ``lna_decap`` as its
-schematic. "Schematic" means the core's leaf schematics. "Model" means the
-Verilog-A core of section 7 with the same coils, transformer and decoupling.
+Every figure in this datasheet names its view and the run that made it.
+"Extracted" means Magic's netlist of the drawn core with its wiring
+capacitance, with the coils and transformer as lumped models and
+``lna_decap`` as its schematic. "Schematic" means the core's leaf
+schematics. "Model" means the Verilog-A core of section 7 with the same
+coils, transformer and decoupling. The runs are listed below.
+
+=== ================================================================= ======================================
+Run Command                                                           Figures
+=== ================================================================= ======================================
+A   ``signoff run signoff/lna.toml``, as ``.ci/run`` calls it         sign-off rows, the model's IIP3 in CI
+B   ``signoff sim signoff/lna.toml BENCH --corner CORNER``            the model's agreement (section 7)
+C   ``make iip3``, recorded in ``doc/iip3.rst``                       linearity at tt, schematic (section 6)
+D   ``make characteristics``, recorded in ``doc/characteristics.rst`` electrical characteristics (section 4)
+=== ================================================================= ======================================
 
 2. Pins
 =======
@@ -59,14 +69,15 @@ VDD       supply    1.62 to 1.98 V     supply
 VSS       ground    0 V                ground and substrate
 ========= ========= ================== =====================================================
 
-GSEL was driven rail to rail through 50 ohm in every bench. Levels between the
-rails were not simulated. The secondary has no DC path of its own inside the
-IP: the mixer's input sets its common mode.
+GSEL is a CMOS input without hysteresis. Its thresholds come from DC sweeps
+up and down (gsel bench, section 4). Every other bench drives it rail to rail
+through 50 ohm with 100 ps edges. The secondary has no DC path of its own
+inside the IP, so the mixer's input sets its common mode.
 
 3. Operating conditions
 =======================
 
-Every figure of section 4 holds over the conditions below.
+The IP is designed for the conditions below.
 
 ======================== ======== ======== ======== ======================================
 Condition                Min      Typ      Max      Note
@@ -79,60 +90,77 @@ Load                              200 ohm           differential, with 0.1 pF ac
 Input level (dBm)                 -40               small signal; see section 6 for limits
 ======================== ======== ======== ======== ======================================
 
-The five corners are tt (27 C, 1.80 V), ss_cold (-40 C, 1.62 V), ss_hot (105
-C, 1.62 V), ff_cold (-40 C, 1.98 V) and ff_hot (105 C, 1.98 V), with the
-kit's resistor and capacitor corners high at the slow corners and low at the
-fast ones.
+The characteristics of section 4 were simulated at five corners that combine
+the ends of these conditions: tt (27 C, 1.80 V), ss_cold (-40 C, 1.62 V),
+ss_hot (105 C, 1.62 V), ff_cold (-40 C, 1.98 V) and ff_hot (105 C, 1.98 V),
+with the kit's resistor and capacitor corners high at the slow corners and
+low at the fast ones. The linearity of section 6 was simulated at tt alone.
+Eight further crossings of process, supply, temperature and passives are
+recorded in ``doc/crossings.rst`` (``make crossings``, extracted).
 
 4. Electrical characteristics
 =============================
 
-The table below gives each figure at tt (Typ) and its least and greatest
-value over the five corners (Min, Max), or over the 30 mismatch seeds where
-stated. Band figures are the worst point from 2.40 to 2.4835 GHz. Run A is
-``signoff run signoff/lna.toml`` as ``.ci/run`` calls it, run B is
-``signoff sim signoff/lna.toml BENCH --corner CORNER`` for the bench named,
-and run C is ``make iip3`` (``doc/iip3.rst``).
+The characteristics below were simulated on the extracted core at the five
+corners of section 3 by run D, which also runs the gain step over 30 fixed
+mismatch seeds at tt. The transformer's figure drives the lumped transformer
+alone from its computed source into the extracted core's C_t and the mixer
+load. Band figures are the worst of 168 points from 2.40 to 2.4835 GHz. The
+tables are written by the run and included here unchanged. The model's
+figures are given in section 7, and linearity, simulated at tt on the
+schematic alone, in section 6.
 
-=============================================== ======== ======== ======== ===== ========= ============
-Parameter                                       Min      Typ      Max      Unit  View      Run
-=============================================== ======== ======== ======== ===== ========= ============
-Transducer gain, high gain, band                17.35    18.01    18.29    dB    extracted A, ac
-Transducer gain, high gain, 2.44 GHz transient  17.40    18.03    18.40    dB    extracted A, function
-Transducer gain, low gain, 2.44 GHz             7.57     8.10     8.49     dB    extracted B, model
-Gain step, band                                 9.75     9.87     10.03    dB    extracted A, ac
-Gain step, band, 30 mismatch seeds at tt        9.34              10.89    dB    extracted A, ac
-High-gain peak frequency, tt only                        2.440             GHz   extracted A, ac
-S11, high gain, band                            -18.2    -18.0    -16.4    dB    extracted A, ac
-S11, low gain, band                             -17.9    -16.9    -14.2    dB    extracted A, ac
-Noise figure, high gain, band                   1.30     1.71     2.18     dB    extracted A, noise
-Least mu, 0.1 to 10 GHz, high gain              1.050    1.072    1.099          extracted A, stability
-Least mu, 0.1 to 10 GHz, low gain               1.054    1.083    1.138          extracted A, stability
-Bias start-up after VDD reaches 1.62 V          0        0.59     0.75     us    extracted A, startup
-Supply power, high gain                         6.65     10.45    17.09    mW    extracted B, power
-Supply power, low gain                          7.02     11.13    18.94    mW    extracted B, power
-Transformer G_T less G_Tmax, 2.44 GHz           -0.14    -0.005   -0.005   dB    schematic A, transformer
-Input IP3, high gain, tt                                 -4.4              dBm   schematic C
-Input IP3, low gain, tt                                  -2.8              dBm   schematic C
-Input P1dB, high gain, tt                                -14.4             dBm   schematic C
-Input P1dB, low gain, tt                                 -10.8             dBm   schematic C
-Input IP3, high gain, tt                                 1.2               dBm   model     A, iip3
-Model gain less transistor gain, high gain      -0.075   -0.027   -0.026   dB    model     B, model
-=============================================== ======== ======== ======== ===== ========= ============
+.. include:: characteristics.rst
 
-The step is 9.87 to 9.98 dB across the band at tt; the table gives its least
-value. The start-up time is 0.59 us on a 1 us supply ramp and 0 on a 100 us
-ramp, on which the bias settles before VDD reaches 1.62 V. The specification
-sets supply power at the typical corner, where it is met; the fast hot corner
-draws more (section 9). The noise figure includes the noise of the mixer
-load's own resistors and of the gate-resistance estimate.
+The figures are defined as follows.
+
+* Gains are transducer gains from the 50 ohm source at the RFIN pin into the
+  mixer load (200 ohm with 0.1 pF), through the RFIN bond wire and pad. The
+  ac bench takes them from the load's own power in a small-signal run, the
+  function bench from a -40 dBm tone at 2.44 GHz in the whole circuit's
+  transient.
+* S12 and S22 refer to 50 ohm at RFIN and 200 ohm across OUTP and OUTN. The
+  stability bench measures the two-port with a 100 ohm output port, and the
+  bench renormalises port 2 to 200 ohm. The output is not matched to 200 ohm.
+  The secondary is tuned for the transformer's efficiency into the mixer's
+  load, not for return loss, so S22 stays near -3 dB.
+* The noise figures come from ``.noise`` with a noiseless source and the
+  290 K source term added by the measurement. They include the noise of the
+  mixer load's own resistors and of M1's gate-resistance estimate. In low
+  gain the gain ahead of the transformer is about 10 dB lower, so the noise
+  of the transformer and the mixer load counts for more at the input, and
+  the noise figure is about 3 dB higher.
+* The GSEL switching time runs from the GSEL edge at the pin (100 ps through
+  50 ohm) to the point from which the output amplitude, read in windows of
+  ten periods (4.1 ns), stays within 0.5 dB of its final value, read before
+  the next edge or the end of the run. An instant change therefore reads
+  about 4.1 ns. The change to low gain takes longer because VSTEER is
+  charged from IREF through the replica leg.
+* The GSEL thresholds are the inputs at which VSTEER has moved by 10 % of its
+  swing, in DC sweeps up and down in 5 mV steps (gsel bench). The two sweeps
+  agree within one step, so the input shows no hysteresis, and the threshold
+  follows the supply and the process. The levels table gives the limits that
+  hold at every corner.
+* Supply current and power are averaged in a transient after the supply
+  ramp, 1 us in each range. The specification sets supply power at the
+  typical corner only, where it is met. The fast hot corner draws more than
+  16 mW (section 9).
+* The bias start-up runs from the moment VDD passes 1.62 V to the last exit
+  of the beta multiplier's current from a 5 % band. On the 100 us ramp the
+  bias settles before VDD reaches 1.62 V, so the figure reads 0.
+* The high-gain peak frequency is held inside the band at tt (own row
+  ``peak_hg``). At the cold corners it moves outside the band, because the
+  MIM corners move the untrimmed output tank, while the gain rows hold across
+  the band at every corner.
 
 5. Typical performance curves
 =============================
 
 The plots were made by ``make plots`` from runs of the extracted core at tt,
-and drawn by ``doc/plots.py``. The first shows the transducer gain and S11 of
-both ranges from 1 to 4 GHz (sweep bench). The band is shaded.
+and drawn by ``doc/plots.py``. They were made before the RFIN bond wire and
+pad were added to the benches, so their figures differ slightly from those of
+section 4. The first shows the transducer gain and S11 of both ranges from 1
+to 4 GHz (sweep bench). The band is shaded.
 
 .. image:: gain_tt.png
 
@@ -272,13 +300,16 @@ meet or re-check.
 * The gate coil, degeneration coil and transformer are lumped models with the
   Q and coupling of the specification. Their layout, substrate loss and
   coupling to the core are not simulated.
-* The VDD and ground package models, the 0.1 nH source route and M1's 2.1 ohm
-  gate resistance are estimates, not extractions (README, section 3).
+* The VDD, ground and RFIN package models, the 0.1 nH source route and M1's
+  2.1 ohm gate resistance are estimates, not extractions (README, section 3).
 * The extraction of the core gives capacitance only.
-* At the fast hot corner the supply power is 17.1 mW in high gain and 18.9 mW
-  in low gain on the extracted core (run B, power bench), above the 16 mW that
-  the specification sets at the typical corner.
+* At the fast hot corner the supply power on the extracted core (run D, power
+  bench) is above the 16 mW that the specification sets at the typical
+  corner, in both ranges.
+* Linearity was simulated at tt on the schematic alone (run C). It was not
+  simulated at the other corners or on the extracted core.
 * The mu-factor falls toward 10 GHz in both ranges, and in low gain its least
   value lies at the end of the sweep. Above 10 GHz it was not simulated.
 * The coils were tuned on the extracted core, so the schematic alone is not
-  matched (S11 -11.4 dB in high gain at tt).
+  matched. Its high-gain S11 at tt is -11.5 dB (``signoff sim
+  signoff/lna.toml ac --schematic --corner tt --samples 0``, schematic).

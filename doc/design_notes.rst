@@ -199,3 +199,14 @@ domain, with a term in dv/dt for the capacitive current, which needs no
 settled or periodic window; the drive starts in cosine phase to keep the
 step small. The test core gives k2 and k3 within 5 %
 (``tests/test_corefit.py``).
+
+19. Plot names in the two-range noise bench
+===========================================
+
+The low-gain pass of the noise bench first read its operating point as
+``op2``, as the ac bench does. ngspice gives every ``.noise`` an operating
+point of its own, so after the two high-gain noise runs the low-gain point
+was ``op4`` and the guard stopped the run with "vector op2.idd_lg is not
+available" (``signoff sim signoff/lna.toml noise --corner tt``, extracted).
+The bench now takes the low-gain operating point and noise plots by name from
+``$curplot``.
