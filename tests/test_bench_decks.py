@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from lnameas.noise import noise_figure_db, worst_in_band
 from lnameas.thresholds import thresholds
 from lnameas.wrdata import read_table
 
@@ -26,6 +27,9 @@ MU_SPAN        = (0.1e9, 10e9)
 
 GAIN_TOLERANCE_DB = 0.02
 ISOLATION_FLOOR_DB = -200.0
+NOISE_TOLERANCE_DB = 0.01
+BOLTZMANN          = 1.380649e-23
+ROOM               = 300.15
 MU_TOLERANCE      = 1e-3
 CURRENT_TOLERANCE = 1e-3
 
@@ -43,6 +47,11 @@ INCLUDES = {
     },
     "stability": {
         "benches/package.spice":      ROOT / "benches" / "package.spice",
+        "benches/bias_nodeset.spice": None,
+    },
+    "noise": {
+        "benches/package.spice":      ROOT / "benches" / "package.spice",
+        "benches/mixer_load.spice":   CASES / "deck_mixer_load.spice",
         "benches/bias_nodeset.spice": None,
     },
     "power": {
@@ -322,6 +331,12 @@ def stability_bench(lna):
     return supply(lna) + top(("rfloat", ("outn", "vss"), 1e9))
 
 
+def noise_bench(lna):
+    load = instance("xload", *MIXER_LOAD, ("outp", "outn", "vss"))
+    source = top(("vrf", ("rf_in", "0"), None), ("rsource", ("rf_in", "rfpin"), SOURCE_OHMS))
+    return supply(lna) + load + source
+
+
 def power_bench(lna):
     load = instance("xload", *MIXER_LOAD, ("outp", "outn", "vss"))
     return supply(lna) + load + top(("rsource", ("rfpin", "0"), SOURCE_OHMS))
@@ -494,6 +509,22 @@ def expected_ac(network):
     }
 
 
+def input_noise(lna, frequencies):
+    """Input-referred noise density at the source of the noise bench, every resistor
+    but the source at 27 C (controlled sources are noiseless, as in ngspice)."""
+    elements = noise_bench(lna)
+    solution = solve(elements, frequencies, {"vrf": 1.0})
+    gain = solution.v("outp") - solution.v("outn")
+    output = np.zeros(len(frequencies))
+    for kind, name, (a, b, *_), ohms in elements:
+        if kind != "R" or name == "rsource":
+            continue
+        injected = solve(elements, frequencies, injections={node: sign for node, sign in ((a, 1.0), (b, -1.0))
+                                                            if node != "0"})
+        output += abs(injected.v("outp") - injected.v("outn")) ** 2 * 4 * BOLTZMANN * ROOM / ohms
+    return np.sqrt(output) / abs(gain)
+
+
 def expected_currents(network):
     high = supply_current(network("hg"), VDD) * 1e3
     low = supply_current(network("lg"), 0.0) * 1e3
@@ -663,6 +694,25 @@ def test_ac_single_ended_output(simulate):
         "ground bonds adds v(vss) times that current to the figure.")
 
 
+@pytest.mark.parametrize("case", ["deck_lna_pad.spice", "deck_lna_range.spice"])
+def test_noise_known_answers(simulate, case):
+    result = simulate("noise", case)
+    assert result.returncode == 0, result.stdout + result.stderr
+    band, _ = ac_grids()
+    for selection in ("hg", "lg"):
+        table = read_table(str(result.workdir / f"noise_{selection}.txt"), min_rows=1)
+        assert table.scale == pytest.approx(band, rel=1e-9)
+        expected = noise_figure_db(input_noise(NETWORKS[case](selection), band), SOURCE_OHMS).max()
+        printed = worst_in_band(table, SOURCE_OHMS, *BAND)
+        assert printed == pytest.approx(expected, abs=NOISE_TOLERANCE_DB), f"{case}, {selection}"
+
+
+def test_noise_cases_tell_the_ranges_apart():
+    band, _ = ac_grids()
+    high, low = (noise_figure_db(input_noise(ranged(selection), band), SOURCE_OHMS).max() for selection in ("hg", "lg"))
+    assert abs(high - low) > 1
+
+
 def test_power_known_answers(simulate):
     # the ramp and GSEL edge of the bench settle long before the windows
     printed = figures_of(simulate("power", "deck_lna_power.spice"))
@@ -725,6 +775,13 @@ def test_dead_bias_prints_no_power(simulate):
     printed = figures_of(result)
     assert not set(printed) & set(POWER_FIGURES), f"power printed with a dead bias branch: {printed}"
     assert "bias branch under half its design current" in result.stdout
+
+
+@pytest.mark.parametrize("case", GUARDS)
+def test_noise_low_supply_current_writes_no_noise(simulate, case):
+    result = simulate("noise", case)
+    assert "under half the design current" in result.stdout
+    assert not list(result.workdir.glob("noise_[hl]g.txt"))
 
 
 @pytest.mark.parametrize("bench", ["ac", "stability"])
