@@ -71,8 +71,8 @@ VSS       ground    0 V                ground and substrate
 
 GSEL is a CMOS input without hysteresis. Its thresholds come from DC sweeps
 up and down (gsel bench, section 4). Every other bench drives it rail to rail
-through 50 ohm with 100 ps edges. The secondary has no DC path of its own
-inside the IP, so the mixer's input sets its common mode.
+through 50 ohm, the transient benches with 100 ps edges. The secondary has no
+DC path of its own inside the IP, so the mixer's input sets its common mode.
 
 3. Operating conditions
 =======================
