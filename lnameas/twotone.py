@@ -147,3 +147,61 @@ def worst_intercept(sides):
             raise MeasureError(f"IIP3 of side {name} is not a number")
     name = min(sides, key=lambda side: sides[side]["iip3_dbm"])
     return {**sides[name], "side": name}
+
+
+# ---- judged two-tone run ------------------------------------------------------------
+
+# The intercept is only the cubic's where the lines follow the square and
+# cube laws, stand clear of the numerical floor and no longer move.
+SLOPE_BANDS     = {"slope_fundamental": (1.0, 0.05), "slope_im3": (3.0, 0.15)}
+FLOOR_MARGIN_DB = 20.0
+SETTLE_LIMIT_DB = 0.5
+
+
+def line_rows(rows, levels, name):
+    """Rows of four lines (lower product, two tones, upper product) in dBm, one a level."""
+    try:
+        table = np.asarray(rows, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} holds a value that is not a number") from None
+    if table.ndim != 2 or table.shape[1] != 4:
+        raise MeasureError(f"{name} must hold four lines at each level")
+    if table.shape[0] != len(levels):
+        raise MeasureError(f"{len(levels)} levels but {table.shape[0]} rows of {name}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{name} holds a NaN or infinite value")
+    return table
+
+
+def judged_intercept(levels_dbm, present, earlier, floor_dbm):
+    """Intercept of each side and of the weaker one from the lines of each level in
+    the window (PRESENT) and in the window before it (EARLIER), with the numerical
+    floor: the strongest line at the other three frequencies of one tone at the
+    lowest level. FAULTS lists every reason that the intercept must not be used."""
+    levels = as_vector(levels_dbm, "levels")
+    present = line_rows(present, levels, "the window's lines")
+    earlier = line_rows(earlier, levels, "the earlier window's lines")
+    floor = as_vector([floor_dbm], "floor")[0]
+
+    sides = {"lower": intercept(levels, present[:, 1], present[:, 0]),
+             "upper": intercept(levels, present[:, 2], present[:, 3])}
+    lowest = int(np.argmin(levels))
+    result = {"sides": sides, "worst": worst_intercept(sides),
+              "settle_db": float(np.max(np.abs(present - earlier))),
+              "floor_dbm": float(floor),
+              "floor_margin_db": float(min(present[lowest, 0], present[lowest, 3]) - floor)}
+
+    faults = []
+    for side, line in sides.items():
+        for slope, (law, band) in SLOPE_BANDS.items():
+            if abs(line[slope] - law) > band:
+                faults.append(f"{side} side: {slope.replace('_', ' ')} {line[slope]:.3f} is outside "
+                              f"{law:g} +- {band:g}, so the levels are off the square and cube laws")
+    if result["floor_margin_db"] < FLOOR_MARGIN_DB:
+        faults.append(f"the lowest product is only {result['floor_margin_db']:.1f} dB above the "
+                      f"numerical floor of {floor:.1f} dBm, under {FLOOR_MARGIN_DB:g} dB")
+    if result["settle_db"] > SETTLE_LIMIT_DB:
+        faults.append(f"a line moved {result['settle_db']:.2f} dB from the window before, more than "
+                      f"{SETTLE_LIMIT_DB:g} dB, so the run had not settled")
+    result["faults"] = faults
+    return result

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lnameas.twotone import (compression_point, intercept, table_amplitudes, tone_amplitudes,
+from lnameas.twotone import (compression_point, intercept, judged_intercept, table_amplitudes, tone_amplitudes,
                              worst_intercept)
 from lnameas.wrdata import MeasureError
 
@@ -300,3 +300,90 @@ def test_missing_table_fails(tmp_path):
 def test_missing_column_fails(cubic_table):
     with pytest.raises(MeasureError, match="no column"):
         table_amplitudes(cubic_table, "out4", LINES, *WINDOW)
+
+
+# ---- judged two-tone run ---------------------------------------------------------------------
+
+LEVELS = [-40.0, -35.0, -30.0]
+
+
+def known_rows(lower_law=3.0, upper_law=3.0, tone_law=1.0):
+    """Lines of +1 dBm IIP3 on the lower side and +1.5 dBm on the upper one at -35 dBm."""
+    return [[lower_law * (level + 35) - 89.0, tone_law * (level + 35) - 17.0, tone_law * (level + 35) - 17.0,
+             upper_law * (level + 35) - 90.0] for level in LEVELS]
+
+
+def test_judged_intercept_of_known_lines():
+    rows = known_rows()
+    result = judged_intercept(LEVELS, rows, rows, -150.0)
+    assert result["faults"] == []
+    assert result["sides"]["lower"]["iip3_dbm"] == pytest.approx(1.0)
+    assert result["sides"]["upper"]["iip3_dbm"] == pytest.approx(1.5)
+    assert result["worst"]["side"] == "lower"
+    assert result["floor_margin_db"] == pytest.approx(-105.0 + 150.0)
+    assert result["settle_db"] == 0.0
+
+
+def test_judged_intercept_of_cubic_lines():
+    fundamental, lower, upper = sweep(LEVELS)
+    rows = [[low, tone, tone, up] for low, tone, up in zip(lower, fundamental, upper)]
+    result = judged_intercept(LEVELS, rows, rows, -200.0)
+    assert result["faults"] == []
+    assert result["worst"]["iip3_dbm"] == pytest.approx(IIP3_DBM, abs=0.05)
+
+
+def test_judged_intercept_picks_the_weaker_side_in_either_order():
+    rows = known_rows()
+    swapped = [[row[3] - 1.0, row[1], row[2], row[0] + 1.0] for row in rows]
+    assert judged_intercept(LEVELS, swapped, swapped, -150.0)["worst"]["side"] == "upper"
+    assert judged_intercept(LEVELS, swapped, swapped, -150.0)["worst"]["iip3_dbm"] == pytest.approx(0.5)
+    assert judged_intercept(LEVELS[::-1], rows[::-1], rows[::-1], -150.0)["worst"]["side"] == "lower"
+    assert judged_intercept(LEVELS[::-1], rows[::-1], rows[::-1], -150.0)["worst"]["iip3_dbm"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("laws, refused", [
+    ({"tone_law": 1.04}, False), ({"tone_law": 0.96}, False),
+    ({"tone_law": 1.06}, True), ({"tone_law": 0.94}, True),
+    ({"lower_law": 3.12}, False), ({"upper_law": 2.88}, False),
+    ({"lower_law": 3.2}, True), ({"upper_law": 2.8}, True),
+])
+def test_judged_intercept_holds_the_slope_bands(laws, refused):
+    rows = known_rows(**laws)
+    faults = judged_intercept(LEVELS, rows, rows, -150.0)["faults"]
+    assert bool(faults) == refused
+    if refused:
+        assert "square and cube laws" in faults[0]
+
+
+@pytest.mark.parametrize("floor, refused", [(-126.0, False), (-124.0, True), (-100.0, True)])
+def test_judged_intercept_refuses_a_floor_near_the_products(floor, refused):
+    # the lowest product is -105 dBm, so the floor must lie 20 dB under it
+    rows = known_rows()
+    faults = judged_intercept(LEVELS, rows, rows, floor)["faults"]
+    assert bool(faults) == refused
+    if refused:
+        assert "numerical floor" in faults[0]
+
+
+@pytest.mark.parametrize("drift, refused", [(0.4, False), (-0.4, False), (0.6, True), (-0.6, True)])
+def test_judged_intercept_refuses_an_unsettled_window(drift, refused):
+    rows = known_rows()
+    earlier = [list(row) for row in rows]
+    earlier[1][3] += drift
+    faults = judged_intercept(LEVELS, rows, earlier, -150.0)["faults"]
+    assert bool(faults) == refused
+    if refused:
+        assert "not settled" in faults[0]
+
+
+@pytest.mark.parametrize("present, earlier, floor, message", [
+    ([[0.0, 1.0, 2.0]] * 3, None, -150.0, "four lines"),
+    (None, [[0.0, 1.0, 2.0, 3.0]] * 2, -150.0, "3 levels but 2 rows"),
+    (None, None, math.nan, "NaN"),
+    ([[math.nan, 1.0, 2.0, 3.0]] * 3, None, -150.0, "NaN"),
+    ([["-90", "x", "-20", "-90"]] * 3, None, -150.0, "not a number"),
+])
+def test_judged_intercept_refuses_garbled_lines(present, earlier, floor, message):
+    rows = known_rows()
+    with pytest.raises(MeasureError, match=message):
+        judged_intercept(LEVELS, rows if present is None else present, rows if earlier is None else earlier, floor)
