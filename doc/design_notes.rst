@@ -196,6 +196,73 @@ resistor, so the sine's start leaves a DC step at the gate that decays over
 13 ns in the test core, and longer in the real one, and its tail leaks into
 every harmonic. The fit is now a least-squares curve i(v) in the time
 domain, with a term in dv/dt for the capacitive current, which needs no
-settled or periodic window; the drive starts in cosine phase to keep the
-step small. The test core gives k2 and k3 within 5 %
+settled or periodic window. The drive started in cosine phase, which
+note 19 corrects. The test core gives k2 and k3 within 5 %
 (``tests/test_corefit.py``).
+
+19. Third-order term fitted below the bias
+==========================================
+
+The tone at GIN of the model's harmonic run started in cosine phase, at
++35 mV, from an operating point taken with GIN at 0 V. The DC block and the
+gate-bias resistor hold the resulting step for about 100 ns, so over the fit
+window (10 to 50 ns) the gate sat 19 to 26 mV below M1's bias and k3 read
+-2.07 /V^2, as the design review found (finding 19). The cubic of M1 changes
+fast with the gate voltage. Note 18 chose cosine phase to keep the step
+small, which has it backwards. The tone now starts in sine phase, and the fit refuses a window whose mean gate voltage
+lies more than 1 mV from the bias. At tt the window's mean is 0.38 mV under
+the bias and k3 is -4.97 /V^2, k2 2.92 /V (run ``signoff sim
+signoff/lna.toml model --corner tt --samples 0``, extracted core). The known
+core of ``tests/test_corefit.py`` has a quartic term that moves its cubic
+by 3 /V^2 over 25 mV, as the real device does, and a gate that holds a step
+as long. It gives k3 within 1 % in sine phase, and the cosine start is
+refused.
+
+20. Plot names in the model bench
+=================================
+
+With the band-edge analyses added to the whole-LNA deck of the model bench,
+ngspice stopped on "no such vector op2.idd_lg": the noise analysis takes an
+op number of its own, so the plot names that the deck had written in were
+off by one. The deck now takes each plot's name from ``$curplot`` after its
+analysis and writes the table from those names.
+
+21. Nonlinear charge held in a variable in OpenVAF
+==================================================
+
+The cascode node's charge in ``model/lna.va`` was first written with the
+node's value held in a real variable inside ``ddt()``. The model's two-tone
+transient then stopped at 30 ns with "Timestep too small" (trouble with node
+"vdd"), while the same charge written out in ``V(cascode, vss)`` ran. The
+charge stays written out, with a comment at the line.
+
+22. Model IIP3 against the transistors
+======================================
+
+The own row ``model_iip3`` holds the model's high-gain IIP3 within 1 dB of the
+transistors' at tt. Both come from the iip3 bench, two tones of -40, -35 and
+-30 dBm on the whole LNA with the extracted core, and the transistors read
+-4.17 dBm (run ``signoff sim signoff/lna.toml iip3 --corner tt --samples 0``,
+extracted core and model). The row is not met. Three attempts were made:
+
+1. k3 fitted at the bias (note 19) gave a model IIP3 of -2.04 dBm, an error
+   of +2.12 dB.
+2. The cascode node's charge was given the cascodes' own curve, -v g_mc = u +
+   kc2 u^2 + kc3 u^3 in the drain current u, fitted from the same 100 MHz run
+   as k3 (kc2 -48.4 /A, kc3 5420 /A^2 at tt). Its distortion leaves the
+   signal at the node, where M1's source degeneration does not act on it.
+   The model's IIP3 went to -2.46 dBm, an error of +1.71 dB. This is kept.
+3. C_gs was given the curve of the gate's charge, fitted from the same run
+   (C(v) = C_0 (1 + 0.338 v - 0.691 v^2) with C_0 0.586 pF). At -40 dBm the
+   model's IIP3 moved by 0.06 dB, and its transient at -35 dBm stopped with
+   "Timestep too small". It was taken out again.
+
+In decks of the core alone, built from the bench's own and kept in no file,
+the model and the transistors agreed within about 1 dB in their third-order
+products while GIN was held by an ideal source, and parted by about 4 dB once
+GIN was fed through the 50 ohm source and the gate coil. With the source
+grounded and the gate fed that way, the transistors' gate drew a third-order
+current of about 9 nA at 10.8 mV a tone, and the model's none. The part that
+is missing acts at the resonant gate, and the model's linear gate network
+with one cubic in the channel cannot carry it. The best figure is +1.71 dB,
+and the row stands in ``signoff/pending``.

@@ -123,10 +123,11 @@ def range_parameters(frequency, drives, drain_noise):
 
 # ---- nonlinearity ---------------------------------------------------------------
 
-def nonlinearity(time, gate, current, start):
+def nonlinearity(time, gate, current, start, bias_tolerance=1e-3):
     """k2 and k3 of i = g1 (v + k2 v^2 + k3 v^3) about the bias, the gate's value at
     the first point, by least squares over the run from START. A term in dv/dt takes
-    up the capacitive current, and no period or settling is needed."""
+    up the capacitive current. The window must hold whole periods of the drive, and
+    its mean gate voltage must lie within BIAS_TOLERANCE of the bias."""
     time, gate, current = (np.asarray(values, dtype=float) for values in (time, gate, current))
     if time.ndim != 1 or time.shape != gate.shape or time.shape != current.shape:
         raise ExtractError("time, gate voltage and current must be rows of one length")
@@ -139,10 +140,20 @@ def nonlinearity(time, gate, current, start):
         raise ExtractError(f"{np.count_nonzero(window)} points from {start:g} s, need 50")
 
     swing = gate - gate[0]
-    basis = np.column_stack([np.ones_like(swing), swing, swing ** 2, swing ** 3,
-                             np.gradient(swing, time)])[window]
     if np.ptp(swing[window]) == 0:
         raise ExtractError("the gate does not move")
+
+    # The cubic of a real device changes with the gate voltage, so a window
+    # that sits off the bias gives the k3 of another operating point.
+    inside, instants = swing[window], time[window]
+    offset = np.sum(np.diff(instants) * (inside[1:] + inside[:-1]) / 2) / (instants[-1] - instants[0])
+    if abs(offset) > bias_tolerance:
+        raise ExtractError(f"the mean gate voltage in the window is {offset * 1e3:+.2f} mV from the "
+                           f"bias, more than {bias_tolerance * 1e3:g} mV, so the fit would not be "
+                           "taken at the bias")
+
+    basis = np.column_stack([np.ones_like(swing), swing, swing ** 2, swing ** 3,
+                             np.gradient(swing, time)])[window]
     # columns scaled to one, since dv/dt is some twelve decades above v^3
     norms = np.linalg.norm(basis, axis=0)
     solution, *_ = np.linalg.lstsq(basis / norms, current[window], rcond=None)
@@ -152,20 +163,52 @@ def nonlinearity(time, gate, current, start):
     return g2 / g1, g3 / g1
 
 
+def cascode_curve(time, drain, cascode, start):
+    """kc2 and kc3 of the cascode node's curve, -v gmc = u + kc2 u^2 + kc3 u^3, where u
+    is the current into DRN and v the cascode node's voltage, both about the bias at
+    the first point, by least squares over the run from START. A term in du/dt
+    takes up the node's capacitive current."""
+    time, drain, cascode = (np.asarray(values, dtype=float) for values in (time, drain, cascode))
+    if time.ndim != 1 or time.shape != drain.shape or time.shape != cascode.shape:
+        raise ExtractError("time, drain current and cascode voltage must be rows of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(drain)) and np.all(np.isfinite(cascode))):
+        raise ExtractError("time, drain current or cascode voltage is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise ExtractError("time does not increase")
+    window = time >= start
+    if np.count_nonzero(window) < 50:
+        raise ExtractError(f"{np.count_nonzero(window)} points from {start:g} s, need 50")
+
+    current = drain - drain[0]
+    if np.ptp(current[window]) == 0:
+        raise ExtractError("the drain current does not move")
+    basis = np.column_stack([np.ones_like(current), current, current ** 2, current ** 3,
+                             np.gradient(current, time)])[window]
+    norms = np.linalg.norm(basis, axis=0)
+    solution, *_ = np.linalg.lstsq(basis / norms, (cascode - cascode[0])[window], rcond=None)
+    _, r1, r2, r3, _ = solution / norms
+    if not r1 < 0:
+        raise ExtractError(f"the cascode node rises with the drain current ({r1:+.4g} ohm), "
+                           "so the cascode does not conduct")
+    return r2 / r1, r3 / r1
+
+
 # ---- model card -----------------------------------------------------------------
 
 SHARED = ("cb", "csb", "ct", "gt", "cpo", "cno")
 RANGED = ("cin", "cfb", "cgs", "ggs", "cg", "gg", "gm", "gmb", "sid", "share", "tau", "cd", "gd")
 
 
-def model_card(name, high, low, k2, k3, idd_high, idd_low):
+def model_card(name, high, low, curves, idd_high, idd_low):
     """A .model line of lna_core_va: the passive elements from the high-gain range,
-    the input device, cascode and output of each range."""
+    the input device, cascode and output of each range, and the curves (k2, k3,
+    kc2, kc3) from high gain."""
     values = {key: high[key] for key in SHARED}
     for key in RANGED:
         values[f"{key}_hg"] = high[key]
         values[f"{key}_lg"] = low[key]
-    values.update(k2=k2, k3=k3, idd_hg=idd_high, idd_lg=idd_low)
+    values.update(curves)
+    values.update(idd_hg=idd_high, idd_lg=idd_low)
     for key, value in values.items():
         if not math.isfinite(value):
             raise ExtractError(f"{key} is not a number ({value})")

@@ -43,6 +43,8 @@ module lna_core_va(gin, src, drn, outp, outn, gsel, vdd, vss);
     parameter real share_lg = 0.3;
     parameter real tau_hg   = 13e-12   from [0:inf);   // cascode node, C_x / g_mc
     parameter real tau_lg   = 13e-12   from [0:inf);
+    parameter real kc2      = 0.0;                     // -v_x g_mc = u + kc2 u^2 + kc3 u^3
+    parameter real kc3      = 0.0;
     parameter real cd_hg    = 0.35e-12 from [0:inf);   // DRN to VDD
     parameter real cd_lg    = 0.35e-12 from [0:inf);
     parameter real gd_hg    = 2e-4     from [0:inf);
@@ -95,8 +97,14 @@ module lna_core_va(gin, src, drn, outp, outn, gsel, vdd, vss);
 
         // cascode node: the channel current reaches the cascodes through the pole
         // of the node's capacitance against 1/g_mc; V(cascode) carries that current
-        // through 1 ohm, and the rest charges the node to ground
-        I(cascode, vss) <+ V(cascode, vss) + ddt(tau * V(cascode, vss)) - ich;
+        // through 1 ohm, and the rest charges the node to ground. The charge follows
+        // the cascodes' curve, so their distortion leaves the signal path at the node
+        // and not through M1's source. It is written out in V(cascode, vss): held in
+        // a real variable inside ddt(), it stopped the two-tone transient with
+        // "Timestep too small".
+        I(cascode, vss) <+ V(cascode, vss) - ich
+                           + ddt(tau * (V(cascode, vss) + kc2 * V(cascode, vss) * V(cascode, vss)
+                                        + kc3 * V(cascode, vss) * V(cascode, vss) * V(cascode, vss)));
         I(vss, src)     <+ ich - V(cascode, vss);
         I(drn, src)     <+ share * V(cascode, vss);
         I(vdd, src)     <+ (1.0 - share) * V(cascode, vss);
