@@ -145,6 +145,27 @@ proc gate_bar {device x y width length fingers first last side reach} {
     return [list $left $right]
 }
 
+# Poly contacts on the fingers that the generator left uncontacted at this
+# end, on the poly bar of gate_bar. The li runs as one bar because pads at
+# the finger pitch would break the li spacing rule.
+proc gate_contacts {device x y width length fingers first last side} {
+    set half  [expr {$width / 2.0 + [pad_shift $device]}]
+    set low   [expr {$y + min($side * ($half + 0.19), $side * ($half + 0.36))}]
+    set high  [expr {$low + 0.17}]
+    set left  [expr {[gate_x $x $length $fingers $first] - 0.165}]
+    set right [expr {[gate_x $x $length $fingers $last] + 0.165}]
+    rect locali $left $low $right $high
+    rect metal1 [expr {$left + 0.02}] [expr {$low - 0.03}] [expr {$right - 0.02}] [expr {$high + 0.03}]
+    for {set finger $first} {$finger <= $last} {incr finger} {
+        if {![contacted $length $finger $side]} {
+            set center [gate_x $x $length $fingers $finger]
+            rect poly     [expr {$center - 0.165}] [expr {$low - 0.08}] [expr {$center + 0.165}] [expr {$high + 0.08}]
+            rect polycont [expr {$center - 0.085}] $low [expr {$center + 0.085}] $high
+            rect viali    [expr {$center - 0.085}] $low [expr {$center + 0.085}] $high
+        }
+    }
+}
+
 # Band from y1 to y2 over some strips, via1 on each, metal2 up to top
 proc band {x length fingers strips y1 y2 top} {
     set first [strip_x $x $length $fingers [lindex $strips 0]]
@@ -347,10 +368,11 @@ proc lna_stage {} {
     band $input_x $gate_length $input_fingers $sources [expr {$input_y - $reach}] [expr {$input_y - 0.25}] metal4
     band $input_x $gate_length $input_fingers $drains  [expr {$input_y + 0.25}] [expr {$input_y + $reach}] metal4
 
-    # Gate contacted at both ends
+    # Gate contacted at both ends of every finger
     foreach side {-1 1} {
         set last [expr {$input_fingers - 1}]
         lassign [gate_bar $device $input_x $input_y $finger_width $gate_length $input_fingers 0 $last $side 2.1] x1 x2
+        gate_contacts $device $input_x $input_y $finger_width $gate_length $input_fingers 0 $last $side
         set y1 [expr {$input_y + $side * ($half + 0.9)}]
         set y2 [expr {$input_y + $side * ($half + 2.1)}]
         stack metal1 metal3 [expr {$x1 + 0.05}] $y1 [expr {$x2 - 0.05}] $y2
@@ -471,10 +493,22 @@ proc lna_stage {} {
 
     # ---- VSS -----------------------------------------------------------------
 
-    # M1's ring to the row's left dummy
+    # A current that crosses a ring's li is seen by neither LVS nor the
+    # C-only extraction, so every ring side is tied to the trunk in metal.
+
+    # M1's ring to the row's left dummy, and its right side to the trunk
     set ring_left [lindex $ring 0]
     rect metal1 [expr {$ring_left - 0.2}] [expr {[lindex $ring 3] - 1.0}] \
                 [expr {$ring_left + 0.2}] [expr {$row_y - $half}]
+    rect metal1 [expr {[lindex $ring 2] - 0.2}] [expr {$input_y - 1.0}] $edge [expr {$input_y + 1.0}]
+
+    # Row ring's left side over the top of the row to its right side. The
+    # gate stubs cross the top and bottom sides, which keep li alone.
+    lassign $row x1 - x2 y2
+    set frame [expr {$row_y + $half + 3.25}]
+    rect metal1 [expr {$x1 - 0.2}] $frame [expr {$x2 + 0.2}] [expr {$frame + 1.0}]
+    rect metal1 [expr {$x1 - 0.2}] [expr {$y2 - 0.5}] [expr {$x1 + 0.6}] [expr {$frame + 1.0}]
+    rect metal1 [expr {$x2 - 0.6}] [expr {$y2 - 0.5}] [expr {$x2 + 0.2}] [expr {$frame + 1.0}]
 
     # RB's own guard ring, tied on its right side
     set bias_ring [expr {$bias_x + 0.74}]
@@ -482,7 +516,7 @@ proc lna_stage {} {
     rect metal1 [expr {$bias_ring - 0.2}]   [expr {$lower - 1.56}] [expr {$bias_ring + 0.2}]   [expr {$upper + 1.56}]
 
     # Trunk on the right edge
-    set trunk [expr {$edge - 0.6}]
+    set trunk [expr {$edge - 1.2}]
     rect metal1 $trunk $lower $edge [expr {$row_y + $half}]
     rect metal1 $bias_ring [expr {$bias_y - 1.0}] $edge [expr {$bias_y + 1.0}]
     rect metal1 [expr {[lindex $row 2] - 0.2}] [expr {$row_y - 1.0}] $edge [expr {$row_y + 1.0}]
@@ -877,7 +911,7 @@ proc lna_bias {} {
     set replica_length  0.15
     set mc1_width       4
     set msu1_width      0.42
-    set msu1_length     20
+    set msu1_length     10
     set mstart_width    1
     set r1_length       3.15
     set rc1_length      32
@@ -931,7 +965,7 @@ proc lna_bias {} {
     set branch_x  3.3
     set replica_x 4.6
     set msu1_x    9.5
-    set msu1_y    77.0
+    set msu1_y    82.0
     set msu2_x    4.6
     set msu2_y    91.5
 
@@ -981,8 +1015,11 @@ proc lna_bias {} {
             set own [dict get $strips $net]
             band $array_x $mirror_length $row_fingers $own $y1 $y2 metal2
             if {$net eq "VDD"} {
-                rect metal2 [strip_x $array_x $mirror_length $row_fingers 0] $y1 $edge $y2
-                stack metal1 metal2 [expr {$array_x + $ring_x - 0.25}] $y1 [expr {$array_x + $ring_x + 0.25}] $y2
+                rect metal2 [expr {$array_x - $ring_x - 0.25}] $y1 $edge $y2
+                foreach side {-1 1} {
+                    set x [expr {$array_x + $side * $ring_x}]
+                    stack metal1 metal2 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+                }
                 stack metal2 metal3 [expr {$edge - 1.6}] $y1 $edge $y2
             } else {
                 lassign [dict get $columns $net] x1 x2
@@ -1168,8 +1205,9 @@ proc lna_bias {} {
     stack metal2 metal3 [expr {$sheet_x2 - 3.6}] $trunk_y1 [expr {$sheet_x2 - 1.8}] $trunk_y2
     pin VSS metal2 0 $trunk_y1 1.6 $trunk_y2
 
-    # NMOS rings down to it
-    foreach ring [list $pair_ring $cascode_ring] {
+    # NMOS rings down to it, MN3's on both sides
+    lassign $cascode_ring - - cascode_right
+    foreach ring [list $pair_ring $cascode_ring [lreplace $cascode_ring 0 0 $cascode_right]] {
         lassign $ring x y
         rect  metal1 [expr {$x - 0.2}] $trunk_y1 [expr {$x + 0.2}] [expr {$y + 0.5}]
         stack metal1 metal2 [expr {$x - 0.25}] $trunk_y1 [expr {$x + 0.25}] $trunk_y2
@@ -1180,8 +1218,10 @@ proc lna_bias {} {
     rect  metal1 [expr {$r1_x - 0.3}] $trunk_y1 [expr {$r1_x + 0.3}] [expr {$r1_y - $contact}]
     stack metal1 metal2 [expr {$r1_x - 0.3}] $trunk_y1 [expr {$r1_x + 0.3}] $trunk_y2
 
-    # Spine up the left edge for the column
-    rect metal1 [expr {$spine - 0.2}] [expr {[lindex $pair_ring 3] - 0.6}] [expr {$spine + 0.2}] [expr {$rc1_y + 0.5}]
+    # Spine from the trunk up the left edge for the column, wide because
+    # the VCAS branch and the VBN replica return through it
+    rect  metal1 0 $trunk_y1 [expr {$spine + 0.8}] [expr {$rc1_y + 1.4}]
+    stack metal1 metal2 0.2 $trunk_y1 [expr {$spine + 0.8}] $trunk_y2
 
     # ---- collectors ----------------------------------------------------------
 
@@ -1236,6 +1276,14 @@ proc lna_bias {} {
     rect metal1 $spine [expr {$rc1_y - 0.3}] [lindex $rc1_guard 0] [expr {$rc1_y + 0.3}]
     rect metal1 [expr {$rc1_x + $ends}] [expr {$rc1_y - 0.4}] [lindex $rc1_guard 2] [expr {$rc1_y + 0.4}]
 
+    # RC1's right end back over it to the spine on metal2, clear of
+    # cascode_foot at the left end
+    set head [expr {$rc1_x + $ends}]
+    stack metal1 metal2 [expr {$head - 0.3}] [expr {$rc1_y - 0.4}] [expr {$head + 0.3}] [expr {$rc1_y + 0.4}]
+    rect  metal2 [expr {$head - 0.3}] [expr {$rc1_y - 0.4}] [expr {$head + 0.3}] [expr {$rc1_y + 1.4}]
+    rect  metal2 0.2 [expr {$rc1_y + 0.7}] [expr {$head + 0.3}] [expr {$rc1_y + 1.4}]
+    stack metal1 metal2 0.2 [expr {$rc1_y + 0.7}] 1.2 [expr {$rc1_y + 1.4}]
+
     # ---- VBN replica MR2, MR1 ------------------------------------------------
 
     # One two-finger instance whose middle strip is replica_drain. Finger 0
@@ -1252,10 +1300,14 @@ proc lna_bias {} {
     rect metal2 [expr {$drain - 0.2}] $y1 [lindex [dict get $columns VBN] 0] [expr {$y1 + 0.6}]
     band $replica_x $replica_length 2 {0} $y1 [expr {$y1 + 0.6}] metal2
 
-    # MR1 source to the ring, ring to the spine
+    # MR1 source to the ring, ring to the spine, and the source straight to
+    # the spine on metal2
     set source [strip_x $replica_x $replica_length 2 2]
     rect metal1 [expr {$source - 0.115}] [expr {$replica_y - 0.5}] [lindex $guard 2] [expr {$replica_y + 0.5}]
     rect metal1 $spine [expr {$replica_y - 0.3}] [lindex $guard 0] [expr {$replica_y + 0.3}]
+    band  $replica_x $replica_length 2 {2} [expr {$replica_y + 0.4}] [expr {$replica_y + 1.4}] metal2
+    rect  metal2 0.2 [expr {$replica_y + 0.4}] $source [expr {$replica_y + 1.4}]
+    stack metal1 metal2 0.2 [expr {$replica_y + 0.4}] 1.2 [expr {$replica_y + 1.4}]
 
     # MR2 gate down to the VCAS band of the row below
     set gate   [gate_x $replica_x $replica_length 2 0]
@@ -1291,7 +1343,8 @@ proc lna_bias {} {
     rect metal1 $x2 [expr {$msu1_y - 0.5}] [expr {$array_x - $ring_x}] [expr {$msu1_y + 0.5}]
 
     # Gate to the spine
-    rect metal1 $spine [expr {$msu1_y - 7.5}] [expr {$msu1_x - 0.415}] [expr {$msu1_y - 6.9}]
+    set tie [expr {$msu1_y - 0.36 * $msu1_length}]
+    rect metal1 $spine [expr {$tie - 0.3}] [expr {$msu1_x - 0.415}] [expr {$tie + 0.3}]
 
     # Drain up out of the ring
     set start_y [expr {$y2 + 0.4}]
@@ -1504,15 +1557,24 @@ proc lna_core {} {
     # One trunk up the channel ties the stage, bias and steering grounds, and
     # the core's VSS pin sits at its foot.
     lassign [terminal xstage VSS] - x1 y1 x2 y2
-    set top_tie [expr {($y1 + $y2) / 2.0}]
+    set top_tie  [expr {($y1 + $y2) / 2.0}]
+    set landings [list 1.0 $top_tie]
     wire metal1 2.0 $x1 $top_tie $column(vss) $top_tie
     foreach name {xbias xsteer} {
         set y [land $name VSS metal1 $landing]
         wire metal1 2.0 $column(vss) $y $landing $y
         set top_tie [expr {max($top_tie, $y)}]
+        lappend landings $y
     }
     wire metal1 3.0 $column(vss) 0 $column(vss) $top_tie
     pin VSS metal1 [expr {$column(vss) - 1.5}] 0 [expr {$column(vss) + 1.5}] 1.0
+
+    # Metal3 over the trunk, joined at the pin and at every landing, halves
+    # the drop that the bias currents leave between the pin and MR1
+    wire metal3 3.0 $column(vss) 0 $column(vss) $top_tie
+    foreach y $landings {
+        hop metal1 metal3 $column(vss) $y 3.0 2.0
+    }
 
     # ---- VDD -------------------------------------------------------------------
 

@@ -14,11 +14,15 @@ xtrans   drn  VDD  OUTP OUTN                    xfmr
 xdecap   VDD  VSS                               lna_decap
 
 * parasitics that the extraction leaves out
-* M1's distributed gate resistance, 64 fingers of 5 um contacted at both
-* ends: R_sheet W_f / (12 n L) = 48 * 5 / (12 * 64 * 0.15) = 2.1 ohm.
+* M1's gate resistance, 64 fingers of 5 um with one poly licon at each end
+* of every finger: R_sheet W_f / (12 n L) + R_licon / (2 n)
+* = 48 * 5 / (12 * 64 * 0.15) + 152 / (2 * 64) = 2.08 + 1.19 = 3.3 ohm.
+* M1's source contacts, 14 licons on each of its 33 source strips, come to
+* R_licon / (14 * 33) = 185 / 462 = 0.4 ohm in series with the source; they
+* are not in this netlist.
 * Magic extracts no inductance, so the source route from M1 to the coil is
 * an estimate, 150 um of wide metal at about 0.7 nH/mm.
-rgate    gate_coil  gin       2.1
+rgate    gate_coil  gin       3.3
 lroute   src        src_coil  0.1n
 
 .ends lna

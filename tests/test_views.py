@@ -104,7 +104,7 @@ def sheets(tmp_path):
 
 def test_reference_is_read(reference):
     assert len(reference["lna"][1]) == 7 and len(reference["lna_core"][1]) == 4
-    assert reference["lna"][1]["rgate"] == ("r 2.1", ["gate_coil", "gin"])
+    assert reference["lna"][1]["rgate"] == ("r 3.3", ["gate_coil", "gin"])
 
 
 def test_top_sheet_matches_spice(tmp_path, reference):

@@ -254,7 +254,7 @@ def lna():
                   [("RFIN", "ipin"), ("GSEL", "ipin"), ("OUTP", "opin"), ("OUTN", "opin"),
                    ("VDD", "iopin"), ("VSS", "iopin")])
     sheet.place("coil_gate.sym", 250, 100, "xlg", {"A": "RFIN", "B": "gate_coil"})
-    sheet.place("devices/res.sym", 560, 100, "rgate", {"P": "gate_coil", "M": "gin"}, "value=2.1 m=1", 3)
+    sheet.place("devices/res.sym", 560, 100, "rgate", {"P": "gate_coil", "M": "gin"}, "value=3.3 m=1", 3)
     sheet.place("lna_core.sym", 850, 100, "xcore",
                 {"GIN": "gin", "SRC": "src", "DRN": "drn", "OUTP": "OUTP", "OUTN": "OUTN",
                  "GSEL": "GSEL", "VDD": "VDD", "VSS": "VSS"})
@@ -264,8 +264,12 @@ def lna():
     sheet.place("lna_decap.sym", 1300, 360, "xdecap", {"VDD": "VDD", "VSS": "VSS"})
 
     sheet.text("Parasitics that the extraction leaves out", 250, 300, 0.3)
-    sheet.text("M1's distributed gate resistance, 64 fingers of 5 um contacted at both\n"
-               "ends: R_sheet W_f / (12 n L) = 48 * 5 / (12 * 64 * 0.15) = 2.1 ohm.\n"
+    sheet.text("M1's gate resistance, 64 fingers of 5 um with one poly licon at each end\n"
+               "of every finger: R_sheet W_f / (12 n L) + R_licon / (2 n)\n"
+               "= 48 * 5 / (12 * 64 * 0.15) + 152 / (2 * 64) = 2.08 + 1.19 = 3.3 ohm.\n"
+               "M1's source contacts, 14 licons on each of its 33 source strips, come to\n"
+               "R_licon / (14 * 33) = 185 / 462 = 0.4 ohm in series with the source; they\n"
+               "are not in this netlist.\n"
                "Magic extracts no inductance, so the source route from M1 to the coil is\n"
                "an estimate, 150 um of wide metal at about 0.7 nH/mm.", 250, 340)
     return sheet

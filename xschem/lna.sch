@@ -22,7 +22,7 @@ N 200 100 180 100 {lab=RFIN}
 C {devices/lab_pin.sym} 180 100 0 0 {name=xlg_A lab=RFIN}
 N 300 100 320 100 {lab=gate_coil}
 C {devices/lab_pin.sym} 320 100 0 1 {name=xlg_B lab=gate_coil}
-C {devices/res.sym} 560 100 3 0 {name=rgate value=2.1 m=1}
+C {devices/res.sym} 560 100 3 0 {name=rgate value=3.3 m=1}
 N 530 100 510 100 {lab=gate_coil}
 C {devices/lab_pin.sym} 510 100 0 0 {name=rgate_P lab=gate_coil}
 N 590 100 610 100 {lab=gin}
@@ -69,7 +69,11 @@ C {devices/lab_pin.sym} 1300 290 3 1 {name=xdecap_VDD lab=VDD}
 N 1300 410 1300 430 {lab=VSS}
 C {devices/lab_pin.sym} 1300 430 1 1 {name=xdecap_VSS lab=VSS}
 T {Parasitics that the extraction leaves out} 250 300 0 0 0.3 0.3 {}
-T {M1's distributed gate resistance, 64 fingers of 5 um contacted at both
-ends: R_sheet W_f / (12 n L) = 48 * 5 / (12 * 64 * 0.15) = 2.1 ohm.
+T {M1's gate resistance, 64 fingers of 5 um with one poly licon at each end
+of every finger: R_sheet W_f / (12 n L) + R_licon / (2 n)
+= 48 * 5 / (12 * 64 * 0.15) + 152 / (2 * 64) = 2.08 + 1.19 = 3.3 ohm.
+M1's source contacts, 14 licons on each of its 33 source strips, come to
+R_licon / (14 * 33) = 185 / 462 = 0.4 ohm in series with the source; they
+are not in this netlist.
 Magic extracts no inductance, so the source route from M1 to the coil is
 an estimate, 150 um of wide metal at about 0.7 nH/mm.} 250 340 0 0 0.2 0.2 {}

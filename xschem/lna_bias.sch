@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 200 780 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 180 750 0 0 {name=l23 lab=VSS}
 T {1.85 kohm sets 43 uA in the core, 87 uA in the replica at tt} 160 800 0 0 0.2 0.2 {}
 T {Start-up} 1160 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MSU1 W=0.42 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MSU1 W=0.42 L=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l24 lab=VDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l26 lab=start}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l27 lab=VDD}
-T {L 20 um pull-up, under 1 uA once running} 1160 50 0 0 0.2 0.2 {}
+T {L 10 um pull-up, under 1 uA once running (at L 20 the ss model fails its check)} 1160 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=MSU2 W=5 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
