@@ -17,7 +17,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
-.PHONY: all help pdk netlists venv model test signoff typical plots schematics views layout layout-plot pex margins crossings iip3 clean
+.PHONY: all help pdk netlists venv model test signoff typical plots schematics views layout layout-plot pex rc mim margins crossings iip3 clean
 all: netlists ## leaf netlists (the default target)
 
 help: ## list the targets
@@ -134,6 +134,14 @@ layout: pdk ## drawn core in build/layout/ (lna_core.mag, lna_core.gds) by magic
 pex: netlists layout ## extracted core for the benches in build/pex/ (signoff extract, fingers merged)
 	signoff extract signoff/lna_core.toml lna_core
 	python3 tools/merge_parallel.py $(BUILD)/extracted/lna_core.spice -o $(BUILD)/pex/lna_core.spice
+
+# Magic's RC extraction of the core from a copy of signoff/lna.toml in
+# build/rc, with ac and noise at tt beside the C-only extraction; outside CI
+rc: pdk netlists venv pex ## ac and noise at tt on the RC extraction beside the C-only one (doc/rc.rst)
+	$(VENVPATH) python3 tools/rc_record.py
+
+mim: pdk netlists venv pex ## lone MIM units against the kit's model, and the core's peak without their excess
+	$(VENVPATH) python3 tools/mim_check.py
 
 # KLayout's Python module is not in the project's environment: PYTHON_EXE
 # names a Python that has it
