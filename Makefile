@@ -17,13 +17,13 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 export PDK_ROOT
 
-.PHONY: all help pdk netlists venv model test signoff typical plots schematics views layout layout-plot pex rc mim margins crossings iip3 clean
+.PHONY: all help pdk netlists venv model test signoff typical plots schematics views layout layout-plot pex rc mim margins crossings characteristics iip3 clean
 all: netlists ## leaf netlists (the default target)
 
 help: ## list the targets
 	@echo "make TARGET, where TARGET is one of:"
 	@sed -nE 's/^([a-z][a-z0-9-]*):[^#=]*## (.*)$$/\1\t\2/p' $(MAKEFILE_LIST) \
-	  | while IFS=$$'\t' read -r target text; do printf '  %-11s %s\n' "$$target" "$$text"; done
+	  | while IFS=$$'\t' read -r target text; do printf '  %-15s %s\n' "$$target" "$$text"; done
 	@echo "Targets that netlist, simulate or draw need PDK_ROOT, the folder that holds sky130A."
 
 # ---- the kit ---------------------------------------------------------------------
@@ -156,6 +156,10 @@ margins: pdk netlists venv ## saturation margins of every device at the corners 
 crossings: pdk netlists venv pex ## shortest benches at the crossing corners (doc/crossings.rst)
 	@[ -f tools/crossings.py ] || { echo "tools/crossings.py is missing: the crossings target has no script yet" >&2; exit 1; }
 	$(VENVPATH) python3 tools/crossings.py
+
+characteristics: pdk netlists venv pex ## datasheet figures at the five corners and over 30 seeds (doc/characteristics.rst)
+	@[ -f tools/characteristics.py ] || { echo "tools/characteristics.py is missing: the characteristics target has no script yet" >&2; exit 1; }
+	$(VENVPATH) python3 tools/characteristics.py
 
 iip3: pdk netlists venv ## IIP3 and P1dB of both ranges at tt on the schematic core (doc/iip3.rst)
 	@[ -f tools/iip3.py ] || { echo "tools/iip3.py is missing: the iip3 target has no script yet" >&2; exit 1; }

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_bench_decks.py   known answers of the ac and stability benches
+# test_bench_decks.py   known answers of the small-signal, power and GSEL benches
 # ----------------------------------------------------------------------------
 
 import math
@@ -10,6 +10,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from lnameas.noise import noise_figure_db, worst_in_band
+from lnameas.thresholds import thresholds
+from lnameas.wrdata import read_table
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
@@ -17,16 +21,22 @@ VDD            = 1.8
 DESIGN_CURRENT = 6.1e-3
 SOURCE_OHMS    = 50.0
 PORT_OHMS      = (50.0, 100.0)
+MIXER_OHMS     = (50.0, 200.0)
 BAND           = (2.40e9, 2.4835e9)
 MU_SPAN        = (0.1e9, 10e9)
 
 GAIN_TOLERANCE_DB = 0.02
+ISOLATION_FLOOR_DB = -200.0
+NOISE_TOLERANCE_DB = 0.01
+BOLTZMANN          = 1.380649e-23
+ROOM               = 300.15
 MU_TOLERANCE      = 1e-3
 CURRENT_TOLERANCE = 1e-3
 
 AC_FIGURES        = ["gain_hg_db", "gain_lg_db", "step_db", "s11_hg_db", "s11_lg_db", "peak_hg_ghz"]
-STABILITY_FIGURES = ["mu_hg_min", "mu_lg_min"]
+STABILITY_FIGURES = ["mu_hg_min", "mu_lg_min", "s12_hg_db", "s12_lg_db", "s22_hg_db", "s22_lg_db"]
 CURRENTS          = ["idd_op_hg_ma", "idd_op_lg_ma", "idd_ramp_ma"]
+POWER_FIGURES     = ["power_mw", "idd_hg_ma", "idd_lg_ma"]
 
 # includes other than the LNA, and what the copy takes instead (None drops the line)
 INCLUDES = {
@@ -37,6 +47,20 @@ INCLUDES = {
     },
     "stability": {
         "benches/package.spice":      ROOT / "benches" / "package.spice",
+        "benches/bias_nodeset.spice": None,
+    },
+    "noise": {
+        "benches/package.spice":      ROOT / "benches" / "package.spice",
+        "benches/mixer_load.spice":   CASES / "deck_mixer_load.spice",
+        "benches/bias_nodeset.spice": None,
+    },
+    "power": {
+        "benches/package.spice":      ROOT / "benches" / "package.spice",
+        "benches/mixer_load.spice":   CASES / "deck_mixer_load.spice",
+    },
+    "gsel": {
+        "benches/package.spice":      ROOT / "benches" / "package.spice",
+        "benches/mixer_load.spice":   CASES / "deck_mixer_load.spice",
         "benches/bias_nodeset.spice": None,
     },
 }
@@ -82,6 +106,7 @@ def simulate(tmp_path_factory):
             deck.write_text(make_copy(bench_text(bench), bench, lna_case))
             runs[bench, lna_case] = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
                                                    capture_output=True, text=True, timeout=60)
+            runs[bench, lna_case].workdir = workdir
         return runs[bench, lna_case]
 
     return run
@@ -93,7 +118,7 @@ LINE   = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=(.*)$")
 NUMBER = re.compile(r"\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*")
 
 
-def read_figures(text, names=AC_FIGURES + STABILITY_FIGURES + CURRENTS):
+def read_figures(text, names=AC_FIGURES + STABILITY_FIGURES + CURRENTS + POWER_FIGURES):
     """Every value printed as `name = number` for the names given, in order."""
     figures = {}
     for line in text.splitlines():
@@ -161,14 +186,23 @@ def ac_grids():
     return np.linspace(*band[2:], band[1]), np.linspace(*wide[2:], wide[1])
 
 
+def stability_grids(spacing):
+    grids = [grid for grid in sweeps(bench_text("stability"), "sp") if grid[0] == spacing]
+    assert len(grids) == 2 and len(set(grids)) == 1, f"the two ranges get different {spacing} sweeps"
+    return grids[0]
+
+
 def mu_grid():
-    grids = sweeps(bench_text("stability"), "sp")
-    assert len(grids) == 2 and len(set(grids)) == 1, "the two ranges are swept over different grids"
-    spacing, points, start, stop = grids[0]
-    assert spacing == "dec"
+    spacing, points, start, stop = stability_grids("dec")
     assert (start, stop) == pytest.approx(MU_SPAN, abs=1.0)
     steps = np.arange(int(math.floor(points * math.log10(stop / start) + 1e-6)) + 1)
     return start * 10.0 ** (steps / points)
+
+
+def port_grid():
+    _, points, start, stop = stability_grids("lin")
+    assert (start, stop) == pytest.approx(BAND, abs=1.0), "the port sweep does not span the band"
+    return np.linspace(start, stop, points)
 
 
 # ---- nodal analysis ----------------------------------------------------------------
@@ -256,6 +290,8 @@ def instance(prefix, pins, elements, nodes):
     placed = []
     for name, local_pins, value in elements:
         kind = name[0].upper()
+        if kind == "B":
+            kind = "G"
         if kind == "F":
             value = (f"{prefix}.{value[0]}", value[1])
         placed.append((kind, f"{prefix}.{name}", tuple(rename(node) for node in local_pins), value))
@@ -274,19 +310,20 @@ LNA_PINS   = ["rfin", "gsel", "outp", "outn", "vdd", "vss"]
 
 
 def supply(lna):
-    """Supply, package, range select and the LNA, common to both benches."""
+    """Supply, package, range select, RFIN pad and the LNA, common to both benches."""
     return (top(("vsupply", ("vpin", "0"), None),
                 ("vgsel", ("gsel_in", "0"), None),
                 ("rgsel", ("gsel_in", "gsel"), 50.0))
             + instance("xpkg", *PACKAGE["package"], ("vpin", "vdd"))
             + instance("xgnd", *PACKAGE["package_ground"], ("vss", "0"))
+            + instance("xrfpad", *PACKAGE["package_rfin"], ("rfpin", "rfin", "vss"))
             + instance("xlna", LNA_PINS, lna, LNA_PINS))
 
 
 def ac_bench(lna, driven=True):
     load = instance("xload", *MIXER_LOAD, ("loadp", "loadn", "vss"))
     sensed = top(("vloadp", ("outp", "loadp"), None), ("vloadn", ("outn", "loadn"), None))
-    source = top(("vrf", ("rf_in", "0"), None), ("rsource", ("rf_in", "rfin"), SOURCE_OHMS))
+    source = top(("vrf", ("rf_in", "0"), None), ("rsource", ("rf_in", "rfpin"), SOURCE_OHMS))
     return supply(lna) + sensed + load + (source if driven else []), load
 
 
@@ -294,8 +331,19 @@ def stability_bench(lna):
     return supply(lna) + top(("rfloat", ("outn", "vss"), 1e9))
 
 
-def supply_current(lna, gsel):
-    elements, _ = ac_bench(lna)
+def noise_bench(lna):
+    load = instance("xload", *MIXER_LOAD, ("outp", "outn", "vss"))
+    source = top(("vrf", ("rf_in", "0"), None), ("rsource", ("rf_in", "rfpin"), SOURCE_OHMS))
+    return supply(lna) + load + source
+
+
+def power_bench(lna):
+    load = instance("xload", *MIXER_LOAD, ("outp", "outn", "vss"))
+    return supply(lna) + load + top(("rsource", ("rfpin", "0"), SOURCE_OHMS))
+
+
+def supply_current(lna, gsel, bench=None):
+    elements = bench(lna) if bench else ac_bench(lna)[0]
     return -solve(elements, [0.0], {"vsupply": VDD, "vgsel": gsel}).i("vsupply")[0].real
 
 
@@ -317,7 +365,7 @@ def pad(selection):
 
 
 def mismatch(selection):
-    return [("rshunt1", ("rfin", "vss"), 100.0),
+    return [("rshunt1", ("rfin", "vss"), 200.0),
             ("rseries", ("rfin", "pri"), 33.0),
             ("rshunt2", ("pri", "vss"), 47.0),
             *transformer("pri", 1.414214),
@@ -353,7 +401,7 @@ def trap(selection):
 
 
 def tank(selection):
-    return [("cin", ("rfin", "in"), 5e-12),
+    return [("cin", ("rfin", "in"), 3.3e-12),
             ("rin", ("in", "vss"), 50.0),
             ("gout", ("outn", "outp", "rfin", "vss"), 20e-3),
             ("ltank", ("outp", "outn"), 2e-9),
@@ -369,6 +417,30 @@ def single(selection):
             ("rbias", ("vdd", "vss"), 257.0)]
 
 
+def reverse(selection):
+    filtered = "fa" if selection == "hg" else "fb"
+    return [("rin", ("rfin", "vss"), 50.0),
+            ("gout", ("outn", "outp", "rfin", "vss"), 20e-3),
+            ("rout", ("outp", "outn"), 200.0),
+            ("ebuf", ("bo", "vss", "outp", "outn"), 1.0),
+            ("la", ("bo", "ma"), 10e-9),
+            ("ca", ("ma", "fa"), 0.5e-12),
+            ("ra", ("fa", "vss"), 20.0),
+            ("lb", ("bo", "mb"), 10e-9),
+            ("cb", ("mb", "fb"), 0.369e-12),
+            ("rb", ("fb", "vss"), 20.0),
+            ("brev", ("rfin", "vss", filtered, "vss"), 2e-3),
+            ("bload", ("outp", "outn", filtered, "vss"), 3e-3),
+            ("rbias", ("vdd", "vss"), 257.0)]
+
+
+def powered(selection):
+    return [("rbias", ("vdd", "vss"), 300.0),
+            ("glow", ("vdd", "vss", "vdd", "gsel"), 0.5e-3),
+            ("rtop", ("vdd", "xcore.xbias_ksource"), 19e3),
+            ("rbottom", ("xcore.xbias_ksource", "vss"), 1e3)]
+
+
 NETWORKS = {
     "deck_lna_pad.spice":      pad,
     "deck_lna_mismatch.spice": mismatch,
@@ -376,6 +448,7 @@ NETWORKS = {
     "deck_lna_trap.spice":     trap,
     "deck_lna_tank.spice":     tank,
     "deck_lna_single.spice":   single,
+    "deck_lna_reverse.spice":  reverse,
 }
 BALANCED = ["deck_lna_pad.spice", "deck_lna_mismatch.spice", "deck_lna_range.spice",
             "deck_lna_trap.spice", "deck_lna_tank.spice"]
@@ -390,21 +463,21 @@ def gain_and_match(lna, frequencies):
     power = sum(0.5 * abs(solution.v(a) - solution.v(b)) ** 2 / ohms for _, _, (a, b), ohms in load)
     available = 1.0 / (8 * SOURCE_OHMS)
     elements, _ = ac_bench(lna, driven=False)
-    impedance = solve(elements, frequencies, injections={"rfin": 1.0}).v("rfin")
+    impedance = solve(elements, frequencies, injections={"rfpin": 1.0}).v("rfpin")
     reflection = (impedance - SOURCE_OHMS) / (impedance + SOURCE_OHMS)
     return 10 * np.log10(power / available), 20 * np.log10(abs(reflection))
 
 
-def s_parameters(lna, frequencies):
-    """S of port 1 (RFIN to ground) and port 2 (OUTP to OUTN) from the open-port Z."""
+def s_parameters(lna, frequencies, ohms=PORT_OHMS):
+    """S of port 1 (the RFIN pin to ground) and port 2 (OUTP to OUTN) from the open-port Z."""
     elements = stability_bench(lna)
-    first = solve(elements, frequencies, injections={"rfin": 1.0})
+    first = solve(elements, frequencies, injections={"rfpin": 1.0})
     second = solve(elements, frequencies, injections={"outp": 1.0, "outn": -1.0})
     z = np.empty((len(frequencies), 2, 2), complex)
     for column, solution in enumerate((first, second)):
-        z[:, 0, column] = solution.v("rfin")
+        z[:, 0, column] = solution.v("rfpin")
         z[:, 1, column] = solution.v("outp") - solution.v("outn")
-    scale = np.diag(1 / np.sqrt(PORT_OHMS))
+    scale = np.diag(1 / np.sqrt(ohms))
     normalized = scale @ z @ scale
     identity = np.eye(2)
     return (normalized - identity) @ np.linalg.inv(normalized + identity)
@@ -436,6 +509,22 @@ def expected_ac(network):
     }
 
 
+def input_noise(lna, frequencies):
+    """Input-referred noise density at the source of the noise bench, every resistor
+    but the source at 27 C (controlled sources are noiseless, as in ngspice)."""
+    elements = noise_bench(lna)
+    solution = solve(elements, frequencies, {"vrf": 1.0})
+    gain = solution.v("outp") - solution.v("outn")
+    output = np.zeros(len(frequencies))
+    for kind, name, (a, b, *_), ohms in elements:
+        if kind != "R" or name == "rsource":
+            continue
+        injected = solve(elements, frequencies, injections={node: sign for node, sign in ((a, 1.0), (b, -1.0))
+                                                            if node != "0"})
+        output += abs(injected.v("outp") - injected.v("outn")) ** 2 * 4 * BOLTZMANN * ROOM / ohms
+    return np.sqrt(output) / abs(gain)
+
+
 def expected_currents(network):
     high = supply_current(network("hg"), VDD) * 1e3
     low = supply_current(network("lg"), 0.0) * 1e3
@@ -443,16 +532,30 @@ def expected_currents(network):
     return {"idd_op_hg_ma": [high], "idd_op_lg_ma": [low], "idd_ramp_ma": [high]}
 
 
+def isolation_db(s):
+    return 20 * np.log10(abs(s[:, 0, 1]) + 1e-20)
+
+
+def output_match_db(s):
+    return 20 * np.log10(abs(s[:, 1, 1]))
+
+
 def expected_stability(network):
-    grid = mu_grid()
-    return {f"mu_{selection}_min": [mu_factor(s_parameters(network(selection), grid)).min()]
-            for selection in ("hg", "lg")}
+    grid, band = mu_grid(), port_grid()
+    figures = {}
+    for selection in ("hg", "lg"):
+        figures[f"mu_{selection}_min"] = [mu_factor(s_parameters(network(selection), grid)).min()]
+    for selection in ("hg", "lg"):
+        s = s_parameters(network(selection), band, MIXER_OHMS)
+        figures[f"s12_{selection}_db"] = [isolation_db(s).max()]
+        figures[f"s22_{selection}_db"] = [output_match_db(s).max()]
+    return figures
 
 
 def tolerance(name):
     if name.startswith("mu_"):
         return dict(rel=MU_TOLERANCE)
-    if name.startswith("idd_"):
+    if name.startswith("idd_") or name.startswith("power_"):
         return dict(rel=CURRENT_TOLERANCE)
     if name == "peak_hg_ghz":
         _, wide = ac_grids()
@@ -460,12 +563,20 @@ def tolerance(name):
     return dict(abs=GAIN_TOLERANCE_DB)
 
 
+def agrees(name, got, values):
+    # a unilateral network's S12 is numerical noise on both sides, so under the
+    # floor only the side of the floor is compared
+    if name.startswith("s12_") and len(got) == len(values) == 1 and values[0] < ISOLATION_FLOOR_DB:
+        return got[0] < ISOLATION_FLOOR_DB
+    return len(got) == len(values) and got == pytest.approx(values, **tolerance(name))
+
+
 def differences(printed, expected):
     """One line for every figure that is missing or off its known answer."""
     lines = []
     for name, values in expected.items():
         got = printed.get(name, [])
-        if len(got) != len(values) or got != pytest.approx(values, **tolerance(name)):
+        if not agrees(name, got, values):
             lines.append(f"{name}: printed {got}, known answer {[round(float(value), 5) for value in values]}")
     return lines
 
@@ -506,6 +617,22 @@ def test_cases_tell_the_faults_apart():
     s = s_parameters(mismatch("hg"), mu_grid())
     assert abs(mu_factor(s, port=2).min() / mu_factor(s).min() - 1) > 10 * MU_TOLERANCE
 
+    # S12 against S21, S22 against S11, and S22 against 100 ohm in place of 200 ohm
+    margin = 5 * GAIN_TOLERANCE_DB
+    s = s_parameters(ranged("hg"), port_grid(), MIXER_OHMS)
+    assert isolation_db(s).max() < 20 * np.log10(abs(s[:, 1, 0])).max() - 10
+    s = s_parameters(mismatch("hg"), port_grid(), MIXER_OHMS)
+    assert output_match_db(s).max() > 20 * np.log10(abs(s[:, 0, 0])).max() + 5
+    s, unscaled = (s_parameters(pad("hg"), port_grid(), ohms) for ohms in (MIXER_OHMS, PORT_OHMS))
+    assert output_match_db(s).max() > output_match_db(unscaled).max() + 10
+
+    # worst S12 and S22 at the first band point in high gain and at the last in low gain
+    for pick in (isolation_db, output_match_db):
+        first, last = (pick(s_parameters(reverse(selection), port_grid(), MIXER_OHMS))
+                       for selection in ("hg", "lg"))
+        assert first.argmax() == 0 and first[0] > first[-1] + 1
+        assert last.argmax() == len(last) - 1 and last[-1] > last[0] + 1
+
     # both ranges differ in gain, step, match and mu
     figures = expected_ac(ranged)
     assert figures["step_db"][0] > 5
@@ -515,7 +642,6 @@ def test_cases_tell_the_faults_apart():
     assert abs(mu["mu_hg_min"][0] / mu["mu_lg_min"][0] - 1) > 10 * MU_TOLERANCE
 
     # worst points inside the band and the mu span
-    margin = 5 * GAIN_TOLERANCE_DB
     gain, match = gain_and_match(trap("hg"), band)
     assert gain.min() < min(gain[0], gain[-1]) - margin
     assert match.max() > max(match[0], match[-1]) + margin
@@ -546,7 +672,7 @@ def test_ac_known_answers(simulate, case):
     assert not wrong, f"ac bench on {case}:\n" + "\n".join(wrong)
 
 
-@pytest.mark.parametrize("case", BALANCED + ["deck_lna_single.spice"])
+@pytest.mark.parametrize("case", BALANCED + ["deck_lna_single.spice", "deck_lna_reverse.spice"])
 def test_stability_known_answers(simulate, case):
     printed = figures_of(simulate("stability", case))
     expected = {**expected_stability(NETWORKS[case]), **expected_currents(NETWORKS[case])}
@@ -566,6 +692,36 @@ def test_ac_single_ended_output(simulate):
         f"ac bench on {case}:\n" + "\n".join(wrong) + "\nThe load power is taken from v(outp) and "
         "v(outn) against ground, but the mixer load returns to VSS, so a load current through the "
         "ground bonds adds v(vss) times that current to the figure.")
+
+
+@pytest.mark.parametrize("case", ["deck_lna_pad.spice", "deck_lna_range.spice"])
+def test_noise_known_answers(simulate, case):
+    result = simulate("noise", case)
+    assert result.returncode == 0, result.stdout + result.stderr
+    band, _ = ac_grids()
+    for selection in ("hg", "lg"):
+        table = read_table(str(result.workdir / f"noise_{selection}.txt"), min_rows=1)
+        assert table.scale == pytest.approx(band, rel=1e-9)
+        expected = noise_figure_db(input_noise(NETWORKS[case](selection), band), SOURCE_OHMS).max()
+        printed = worst_in_band(table, SOURCE_OHMS, *BAND)
+        assert printed == pytest.approx(expected, abs=NOISE_TOLERANCE_DB), f"{case}, {selection}"
+
+
+def test_noise_cases_tell_the_ranges_apart():
+    band, _ = ac_grids()
+    high, low = (noise_figure_db(input_noise(ranged(selection), band), SOURCE_OHMS).max() for selection in ("hg", "lg"))
+    assert abs(high - low) > 1
+
+
+def test_power_known_answers(simulate):
+    # the ramp and GSEL edge of the bench settle long before the windows
+    printed = figures_of(simulate("power", "deck_lna_power.spice"))
+    high, low = (supply_current(powered(None), gsel, power_bench) for gsel in (VDD, 0.0))
+    assert low > high * 1.1
+    expected = {"power_mw": [VDD * high * 1e3, VDD * low * 1e3],
+                "idd_hg_ma": [high * 1e3], "idd_lg_ma": [low * 1e3]}
+    wrong = differences(printed, expected)
+    assert not wrong, "power bench on deck_lna_power.spice:\n" + "\n".join(wrong)
 
 
 # ---- bad input -----------------------------------------------------------------------------
@@ -591,6 +747,41 @@ def test_low_supply_current_prints_no_figure(simulate, bench, figures, case):
     expected = dict(zip(["idd_op_hg_ma", "idd_op_lg_ma", "idd_ramp_ma"], [[current] for current in currents]))
     wrong = differences(printed, expected)
     assert not wrong, f"{bench} bench on {case}:\n" + "\n".join(wrong)
+
+
+def test_gsel_known_thresholds(simulate):
+    result = simulate("gsel", "deck_lna_gsel.spice")
+    printed = read_figures(result.stdout, ["idd_least_ma"])
+    assert printed["idd_least_ma"] == pytest.approx([supply_current([("rbias", ("vdd", "vss"), 257.0)], VDD) * 1e3],
+                                                    rel=CURRENT_TOLERANCE)
+    up, down = (read_table(str(result.workdir / f"gsel_{sweep}.txt")) for sweep in ("up", "down"))
+    assert up.column("gsel")[0] == pytest.approx(0, abs=1e-9) and up.column("gsel")[-1] == pytest.approx(VDD)
+    assert down.column("gsel")[0] == pytest.approx(VDD) and down.column("gsel")[-1] == pytest.approx(0, abs=1e-9)
+    figures = thresholds(up, down, "gsel", "vsteer", VDD)
+    # vsteer = 0.6 (1 - tanh((GSEL - 0.8 V) / 20 mV)) in the case
+    offset = 0.02 * np.arctanh(0.8)
+    assert figures["gsel_vil_v"] == pytest.approx(0.8 - offset, abs=1e-3)
+    assert figures["gsel_vih_v"] == pytest.approx(0.8 + offset, abs=1e-3)
+
+
+def test_gsel_low_current_writes_no_sweep(simulate):
+    result = simulate("gsel", "deck_lna_gsel_low.spice")
+    assert "under half the design current" in result.stdout
+    assert not list(result.workdir.glob("gsel_*.txt"))
+
+
+def test_dead_bias_prints_no_power(simulate):
+    result = simulate("power", "deck_lna_power_dead.spice")
+    printed = figures_of(result)
+    assert not set(printed) & set(POWER_FIGURES), f"power printed with a dead bias branch: {printed}"
+    assert "bias branch under half its design current" in result.stdout
+
+
+@pytest.mark.parametrize("case", GUARDS)
+def test_noise_low_supply_current_writes_no_noise(simulate, case):
+    result = simulate("noise", case)
+    assert "under half the design current" in result.stdout
+    assert not list(result.workdir.glob("noise_[hl]g.txt"))
 
 
 @pytest.mark.parametrize("bench", ["ac", "stability"])
