@@ -22,7 +22,7 @@ xesdp    RFIN  VDD   sky130_fd_pr__diode_pd2nw_05v5  area=50 perim=104
 xesdn    VSS   RFIN  sky130_fd_pr__diode_pw2nd_05v5  area=50 perim=104
 
 * parasitic estimates of the transistor view
-rgate    gate_coil  gin       2.1
+rgate    gate_coil  gin       3.3
 lroute   src        src_coil  0.1n
 
 .ends lna_model
