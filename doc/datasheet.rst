@@ -157,16 +157,15 @@ The figures are defined as follows.
 =============================
 
 The plots were made by ``make plots`` from runs of the extracted core at tt,
-and drawn by ``doc/plots.py``. They were made before the RFIN bond wire and
-pad were added to the benches, so their figures differ slightly from those of
-section 4. The first shows the transducer gain and S11 of both ranges from 1
+and drawn by ``doc/plots.py``, with the RFIN bond wire and pad in every
+bench. The first shows the transducer gain and S11 of both ranges from 1
 to 4 GHz (sweep bench). The band is shaded.
 
 .. image:: gain_tt.png
 
 The noise figure in high gain from 2.2 to 2.7 GHz (noise_sweep bench, from
 ``.noise`` with a noiseless source and the 290 K source term added) is
-shown below. It stays within 1.69 to 1.71 dB in the band.
+shown below. It stays within 1.71 to 1.74 dB in the band.
 
 .. image:: noise_tt.png
 
@@ -300,8 +299,13 @@ meet or re-check.
 * The gate coil, degeneration coil and transformer are lumped models with the
   Q and coupling of the specification. Their layout, substrate loss and
   coupling to the core are not simulated.
-* The VDD, ground and RFIN package models, the 0.1 nH source route and M1's
-  2.1 ohm gate resistance are estimates, not extractions (README, section 3).
+* The VDD, ground and RFIN package models, the 0.1 nH source route, M1's
+  3.3 ohm gate resistance and its 0.4 ohm of source contacts (the latter not
+  in the netlist) are estimates, not extractions (README, section 3). The
+  input is tuned to a 1 nH RFIN bond, and the high-gain peak moves by about
+  -51 MHz per nH of bond.
+* The largest input that the IP survives, and the ESD rating of the RFIN
+  diodes, were not simulated.
 * The extraction of the core gives capacitance only.
 * At the fast hot corner the supply power on the extracted core (run D, power
   bench) is above the 16 mW that the specification sets at the typical

@@ -212,3 +212,105 @@ below. Its findings 8 to 14 are rows 11 to 17 here.
        to 100 GHz and garbled input with a plain message.
      - pytest ``tests/test_make.py`` (PDK_ROOT unset or wrong, a failing
        recipe) and ``tests/test_balun.py`` (each refusal).
+
+The review of the drawn core, the model and the datasheet, with runs of
+its own at tt and ss_hot, gave the cases below. Its findings 15 to 24 are
+rows 18 to 27 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Bias currents returned to VSS through the guard rings' local
+       interconnect, which LVS takes as a wire and the C-only extraction
+       leaves out. Magic's RC extraction gave 17.07 dB of gain against
+       18.01 dB, a step of 9.45 to 9.56 dB, the peak at 2.406 GHz and 8 %
+       more current.
+     - serious
+     - Every bias branch and ring side reaches the VSS or VDD trunk in metal,
+       M1's ring is strapped in metal, and metal 3 runs over the VSS trunk.
+       Sign-off stays on the C-only extraction.
+     - ``make rc``, recorded in the RC extraction record with the C-only
+       figures beside it; what differs by more than its agreement is
+       explained in the design notes with the resistances that cause it.
+   * - 19
+     - The schematic holds no wiring, so it is unmatched, and the linearity
+       record was taken on it.
+     - serious
+     - The iip3 bench and ``make iip3`` run on the extracted core; the
+       schematic column of the README is informative only. The margins
+       record stays on the schematic, because the extracted netlist's
+       devices are renumbered and merged.
+     - Stretch row ``iip3_hg`` in CI on the extracted core; ``make iip3``.
+   * - 20
+     - Magic adds a metal4-to-metal3 plate capacitance to every MIM, so C_t
+       and C_d read about 4.6 % high.
+     - minor
+     - Lone MIM units extracted against the kit's model; the excess and its
+       effect on the peak are recorded. C_t and C_d stay tuned on Magic's
+       netlist, which sign-off simulates.
+     - ``make mim`` and its design note.
+   * - 21
+     - M1's gate resistance estimate of 2.1 ohm left out the poly contacts
+       and the source contacts, and NF read 1.91 dB with 4.6 ohm.
+     - minor
+     - A poly contact at both ends of every finger of M1; ``rgate`` is
+       3.3 ohm with its formula, and the source contacts' 0.4 ohm is
+       estimated beside it.
+     - Row ``nf_hg`` at every corner with 3.3 ohm in place.
+   * - 22
+     - The model's third-order term was fitted 19 to 26 mV below M1's bias,
+       because the cosine-phase tone left a step behind the DC block, so its
+       IIP3 read +1.15 dBm against -4.24 dBm.
+     - serious
+     - Sine phase, and a fit that refuses a window whose mean gate voltage
+       lies more than 1 mV from the bias. The cascode node has its own
+       curve in the model.
+     - pytest ``tests/test_corefit.py`` with a cubic that changes with bias;
+       own row ``model_iip3`` at tt (missed, pending, best +1.67 dB).
+   * - 23
+     - The stretch row iip3_hg was labelled schematic but printed the model.
+     - serious
+     - The iip3 bench runs two tones on the transistors of the core that
+       signoff hands over, and prints the model's IIP3 and its error apart.
+     - Stretch row ``iip3_hg`` (-4.07 dBm, extracted, tt) in CI.
+   * - 24
+     - ``model_gain`` compared the model at its own fitting frequency, and
+       its S11 was 2.1 dB off at the null of a wide sweep.
+     - minor
+     - Own rows at the band edges; the datasheet says where the model is
+       fitted.
+     - Rows ``model_gain_2p40``, ``model_gain_2p4835``, ``model_s11_2p40``
+       and ``model_s11_2p4835`` at every corner.
+   * - 25
+     - The low-gain linearity record was taken outside the weakly nonlinear
+       region and held to loose slope bands.
+     - minor
+     - Low gain from -40 dBm, slope bands of +-0.05 and +-0.15, and the
+       low-gain floor explained in the record.
+     - ``make iip3`` record.
+   * - 26
+     - No bench had an RFIN bond wire or pad: 1 nH moved the high-gain peak
+       to 2.372 GHz, out of the band.
+     - serious
+     - Every bench feeds RFIN through 1 nH and 0.2 ohm of bond and 35 fF of
+       pad, the top cell has a pair of kit ESD diodes at RFIN, and L_g went
+       from 8.6 to 7.9 nH. The peak moves by -51 MHz per nH of bond.
+     - Every row at every corner with the RFIN package; row ``peak_hg``
+       (2.437 GHz at tt); pytest ``tests/test_bench_decks.py`` with the
+       package in the known networks.
+   * - 27
+     - The datasheet claimed every characteristic over the full conditions
+       and lacked S12, the output return loss, low-gain NF, the GSEL timing
+       and levels, the current at each corner and the mismatch statistics.
+     - minor
+     - Each characteristic names its view, corners and run; the model's
+       figures left the characteristics table. The "largest input survived"
+       was not simulated and is listed as a limitation.
+     - ``make characteristics`` and datasheet section 4.
