@@ -210,3 +210,131 @@ was ``op4`` and the guard stopped the run with "vector op2.idd_lg is not
 available" (``signoff sim signoff/lna.toml noise --corner tt``, extracted).
 The bench now takes the low-gain operating point and noise plots by name from
 ``$curplot``.
+
+20. Bias returns through the tap rings
+======================================
+
+The drawn core returned some bias currents to VSS, and some bodies to VSS
+and VDD, through the li of tap rings, which LVS treats as a wire and the
+C-only extraction leaves out. RC1's end of the VCAS branch and MR1's source
+reached the spine only across their own generator rings. M1's ring and the
+left side of the cascode row's ring reached the trunk only across the row
+ring's top and bottom, and the left side of the PMOS mirror array, with
+MSU1's source, reached VDD only across the array's ring. Magic's RC
+extraction of that layout put MR1's source terminal 165 ohm from the VSS
+pin, RC1's end 140 ohm and MSU1's source 2.0 kohm. VBN then read 17 mV high,
+and the ac bench at tt on the RC netlist read a supply current 7.8 % high
+(6.26 against 5.81 mA), a gain 0.94 dB low and a peak 33 MHz low (earlier
+layout and benches, ``rgate`` left in place, KLU).
+
+Each tied side of a ring now reaches its trunk in metal. RC1's end and MR1's
+source run to the spine on metal2, and the spine is 1.4 um of metal1 from
+the bias trunk up. The cascode row's ring is joined over the top of the row
+to its right side, M1's ring has a 2 um metal1 strap to a stage trunk twice
+as wide, MN3's ring has a riser on each side, the mirror array's VDD bands
+reach both sides of its ring, and metal3 doubles the core's VSS trunk. MR1's
+source terminal is still 97 ohm from the pin, nearly all of it the contact
+of its one source strip, and M1's own 1.16 ohm at 64 times the current
+matches it. MSU1's source keeps 674 ohm, the one p+ licon of its 0.42 um
+strip (585 ohm in Magic's tech file), under less than 1 uA. On the RC
+netlist the supply current now reads 0.8 % high in high gain and 0.5 % in
+low gain, the step agrees within 0.02 dB and the peak reads 8 MHz low
+(``make rc``, ``doc/rc.rst``).
+
+The gain and the noise figure still differ by more than their agreement, by
+-0.40 dB and +0.54 dB, and the difference lies in the devices rather than in
+the returns. Magic's RC netlist gives each finger of M1 its own gate and
+diffusion terminals, with the resistance of their contacts and of the poly
+and diffusion up to one point, and it joins the NMOS bodies to the taps
+through a resistive mesh of the p-well. From the DC block's plates to M1's
+gates it holds 8.0 ohm against the 3.3 ohm of ``rgate``, from the VSS pin to
+M1's bodies 44.6 ohm, between M1's drains and the load fingers' sources 2.5
+ohm, of which 0.1 ohm is metal, and at M1's source 1.16 ohm, of which 0.45
+ohm is metal. RC runs that take out one group at a time give the share of
+each (``doc/rc.rst``, section 4): the gate network 0.19 dB of gain and 0.15
+dB of noise figure, the bodies 0.26 dB and 0.13 dB, and the cascode node
+0.38 dB and 0.04 dB. M1's source resistance carries its bias current, so it
+cannot be taken out without moving the bias, and is not separated. Routing
+does not lower these resistances. Shorter fingers or taps between M1's
+fingers would, at the cost of a new input match. Sign-off stays on the
+C-only extraction, and the RC figures give the margin that these resistances
+take at tt: gain 17.48 dB against 8 dB, noise figure 2.28 dB against 4.5 dB
+and high-gain S11 -13.9 dB against -8 dB.
+
+The RC netlist's ac bench first took 15 minutes at tt, nearly all of it in
+its start-up transient, because with the RFIN pad's ESD diodes KLU takes
+1408 time points where Sparse takes 838. The RC copy of the ac deck factors
+its ac analyses with KLU and its transient with Sparse, and takes 8 minutes.
+``make rc`` took 49 minutes in all, two runs at a time, most of it in the
+four noise runs, which keep Sparse.
+
+21. Gate contacts of M1
+=======================
+
+The kit's generator contacts a gate shorter than 0.26 um at one end only,
+alternating from finger to finger, so each of M1's 64 fingers had one poly
+licon and was fed at its other end through the poly bar. The 2.1 ohm of
+``rgate`` counted the distributed poly alone and left out those licons (152
+ohm each in Magic's SKY130 tech file). The layout script now puts a licon,
+an mcon and a metal1 pad on the poly bar over every finger end that the
+generator left bare. The li runs as one bar across the row, because pads at
+the 0.48 um finger pitch would break the li spacing rule. ``rgate`` is now
+3.3 ohm, the distributed poly (2.08 ohm) with two licons a finger in parallel
+(1.19 ohm). M1's source contacts, 14 licons on each of its 33 source strips,
+come to 0.4 ohm. That estimate stands beside ``rgate`` in ``spice/lna.spice``
+and is not in its netlist.
+
+At tt the high-gain noise figure now reads 1.74 dB and the gain 17.87 dB,
+against 1.64 dB and 18.03 dB before the layout change of this note and
+note 20 (``signoff sim signoff/lna.toml noise`` and ``ac --corner tt
+--samples 0``, extracted). Of the gain, 0.11 dB goes to the larger
+``rgate`` and 0.05 dB to the wiring of the new contacts and straps, from the
+same ac run with ``rgate`` at 2.1 ohm on the new layout (17.98 dB). The
+high-gain peak stays at 2.436 GHz with ``rgate`` at 2.1 ohm and reads
+2.437 GHz with 3.3 ohm, so the layout moves it by less than the bench's
+1 MHz step.
+
+22. Plate coupling of the MIM capacitors
+========================================
+
+Magic's extraction gives a cap_mim_m3_1 the kit's device and, beside it, a
+metal4-to-metal3 capacitance over the whole plate, although the capm lies
+between the two metals there. ``make mim`` draws C_t's unit, C_d and a 30 um
+unit, each alone (``layout/mim_check.tcl``), extracts them with ``signoff
+extract`` and measures the capacitance between the plates at tt in ngspice,
+with the kit's model alone beside it. The table gives the result.
+
+==================== ========= ========== ============== ========
+Unit                 Side (um) Model (fF) Extracted (fF) Excess
+==================== ========= ========== ============== ========
+C_t half (lna_tune)       8.95     165.62         173.31  +4.65 %
+C_d (lna_stage)           9.50     186.25         194.86  +4.62 %
+30 um unit                30.0    1818.05        1897.04  +4.34 %
+==================== ========= ========== ============== ========
+
+The same excess sits between the plates of C_t, C_d and the DC block in the
+extracted core. With it taken off a copy of the core's extracted netlist,
+the ac bench at tt moves the high-gain peak from 2.437 to 2.462 GHz and the
+gain from 17.87 to 17.75 dB (``make mim``, extracted). Sign-off keeps
+Magic's netlist as it is, and C_t and C_d were tuned on it, so the peak of
+a core whose MIMs have the model's value lies about 25 MHz above the signed
+figure. Both peaks lie in the band.
+
+23. Model check of the start-up pull-up
+=======================================
+
+The start-up pull-up MSU1 (pfet_01v8, W 0.42 um, L 20 um) falls in bin 41
+of the kit's model. The bin's coefficients give a Pclm near 0.001 at
+L 20 um for every width in the bin, and at ss it is negative at W 0.42 um
+(-0.00102). ngspice refuses such a model in its parameter check, which the
+kit's ``ng_nomodcheck`` turns off. At L 10 um the same coefficients give a
+Pclm near 0.35, and a plain ngspice run of the device without
+``ng_nomodcheck`` passes at tt, ss, ff, sf and fs, at -40, 27 and 105 C. W 1 um fails at ss in bin 25 at every length
+from 8 to 20 um. MSU1 is now W 0.42 um, L 10 um, in the schematic and the
+layout. Its pull-up current (tt, source at 1.62 V, drain at 0.5 V) rises
+from 0.35 to 0.71 uA, still under 1 uA, and MSU2 still holds the start node
+low once the bias runs. The start-up row reads 0.48 us at tt, against
+0.59 us before, and 0.64 us at worst (ss_cold, 1 us ramp), from ``signoff
+sim signoff/lna.toml startup --samples 0`` on the extracted core. The
+start-up bench's own decks at ss_hot and ss_cold, run by plain ngspice
+without ``ng_nomodcheck``, pass the model check.

@@ -494,7 +494,7 @@ proc lna_stage {} {
     # ---- VSS -----------------------------------------------------------------
 
     # A current that crosses a ring's li is seen by neither LVS nor the
-    # C-only extraction, so every ring side is tied to the trunk in metal.
+    # C-only extraction. Each tied side of a ring reaches the trunk in metal.
 
     # M1's ring to the row's left dummy, and its right side to the trunk
     set ring_left [lindex $ring 0]
@@ -1569,7 +1569,7 @@ proc lna_core {} {
     wire metal1 3.0 $column(vss) 0 $column(vss) $top_tie
     pin VSS metal1 [expr {$column(vss) - 1.5}] 0 [expr {$column(vss) + 1.5}] 1.0
 
-    # Metal3 over the trunk, joined at the pin and at every landing, halves
+    # Metal3 over the trunk, joined at the pin and at every landing, to cut
     # the drop that the bias currents leave between the pin and MR1
     wire metal3 3.0 $column(vss) 0 $column(vss) $top_tie
     foreach y $landings {

@@ -66,6 +66,7 @@ def test_klu_only_where_asked_for():
     noise = rc_record.rc_deck((ROOT / "benches" / "noise.spice").read_text(), "build/rc/lna.spice", False, "noise")
     estimate = rc_record.rc_deck((ROOT / "benches" / "ac.spice").read_text(), "spice/lna.spice", True, "ac")
     assert ".options num_threads=1 klu" in ac and ".include build/rc/lna.spice" in ac
+    assert "\noption sparse\ntran 5n 4u\n" in ac
     assert "klu" not in noise and ".include build/rc/lna.spice" in noise
     assert ".options num_threads=1 klu" in estimate and ".include spice/lna.spice" in estimate
 
@@ -111,12 +112,27 @@ def test_resistance_between_parts_that_do_not_meet_fails():
 # ---- figures ---------------------------------------------------------------------
 
 def test_figures_of_a_run(tmp_path):
-    found = rc_record.figures(run_folder(tmp_path))
+    found = rc_record.figures([run_folder(tmp_path)])
     assert found["gain_hg"] == pytest.approx(18.0094)
     assert (found["step_least"], found["step_most"]) == pytest.approx((9.86965, 9.98336))
     assert (found["s11_hg"], found["s11_lg"]) == pytest.approx((-18.015, -16.8943))
     assert (found["peak_hg"], found["nf_hg"]) == pytest.approx((2.44, 1.71458))
     assert (found["idd_hg"], found["idd_lg"]) == pytest.approx((5.80693, 6.18499))
+
+
+def test_figures_of_an_ac_run_and_a_noise_run(tmp_path):
+    ac = run_folder(tmp_path)
+    values = ac / "spec" / "values.csv"
+    lines = values.read_text().splitlines(True)
+    values.write_text("".join(line for line in lines if not line.startswith("nf_hg")))
+    noise = tmp_path / "noise" / "spec"
+    noise.mkdir(parents=True)
+    (noise / "values.csv").write_text(lines[0] + "nf_hg,tt,2.37222,dB,extracted\n")
+    found = rc_record.figures([ac, noise.parent])
+    assert (found["nf_hg"], found["gain_hg"], found["idd_hg"]) == pytest.approx((2.37222, 18.0094, 5.80693))
+    (noise / "values.csv").unlink()
+    with pytest.raises(rc_record.RecordError, match="values.csv"):
+        rc_record.figures([ac, noise.parent])
 
 
 def test_step_range_in_either_order():
@@ -132,19 +148,19 @@ def test_missing_figure_fails(tmp_path):
     values = folder / "spec" / "values.csv"
     values.write_text("".join(line for line in values.read_text().splitlines(True) if not line.startswith("nf_hg")))
     with pytest.raises(rc_record.RecordError, match="nf_hg"):
-        rc_record.figures(folder)
+        rc_record.figures([folder])
 
 
 def test_missing_log_fails(tmp_path):
     folder = run_folder(tmp_path)
     (folder / "spec" / "ac" / "tt" / "run.log").unlink()
     with pytest.raises(rc_record.RecordError, match="run.log"):
-        rc_record.figures(folder)
+        rc_record.figures([folder])
 
 
 def test_garbled_table_fails(tmp_path):
     with pytest.raises(rc_record.RecordError, match="columns"):
-        rc_record.figures(run_folder(tmp_path, values="rc_garbled.csv"))
+        rc_record.figures([run_folder(tmp_path, values="rc_garbled.csv")])
 
 
 @pytest.mark.parametrize("value", ["abc", "nan", ""])
@@ -189,7 +205,8 @@ def test_record_lists_the_figures_outside():
                 "drain": {key: value for key, value in C_ONLY.items() if key != "nf_hg"}}
     text, outside = rc_record.record(C_ONLY, rc, variants, [("M1's gate", "xstage_gate", 8.0)],
                                      ["make rc"], 6.0, 21000)
-    assert outside == ["noise figure, high gain, band, most"]
+    assert outside == ["Noise figure, high gain, band, most"]
+    assert "* Noise figure, high gain, band, most" in text
     rows = [line for line in text.splitlines() if line.startswith("Noise figure")]
     assert rows[0].split()[-5:] == ["1.80", "2.30", "+0.50", "0.3", "no"]
     assert rows[1].split()[-4:] == ["2.30", "-0.30", "+0.00", "+0.00"]

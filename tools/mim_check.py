@@ -128,9 +128,9 @@ def band_figures(path):
     return found["gain_hg"], found["peak_hg"]
 
 
-def run(command, **options):
+def run(command, cwd=ROOT, **options):
     print(" ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, **options)
+    result = subprocess.run(command, cwd=cwd, **options)
     if result.returncode != 0:
         raise CheckError(f"'{' '.join(command)}' failed with exit {result.returncode}")
     return result
@@ -178,8 +178,8 @@ def main():
     for name, (layout, model) in values.items():
         print(f"{name:<10} {UNITS[name]:>6g} {model * 1e15:>9.2f} {layout * 1e15:>10.2f} "
               f"{(layout - model) * 1e15:>10.2f} {100 * (layout - model) / model:>6.2f}%")
-    print(f"\ncore at tt, extracted:            gain {core_figures[0]:.3f} dB, peak {core_figures[1]:.4f} GHz")
-    print(f"core at tt, plate coupling taken off: gain {less_figures[0]:.3f} dB, peak {less_figures[1]:.4f} GHz")
+    print(f"\nac bench at tt, core as extracted:          gain {core_figures[0]:.3f} dB, peak {core_figures[1]:.4f} GHz")
+    print(f"ac bench at tt, core less the plate excess: gain {less_figures[0]:.3f} dB, peak {less_figures[1]:.4f} GHz")
     return 0
 
 

@@ -94,11 +94,15 @@ def rc_top(text):
 
 def rc_deck(text, top, klu, where):
     """A bench deck on the given top level. KLU, where asked for, factors
-    the RC netlist's 22,000 resistors about six times faster than Sparse;
-    it is never set where the deck runs .noise."""
+    the ac analyses of the RC netlist's 22,000 resistors far faster than
+    Sparse (the whole ac deck took 1.9 against 11.5 min before the RFIN pad
+    was added). The start-up transient goes back to Sparse, because with the
+    pad's ESD diodes KLU takes 1408 time points where Sparse takes 838, and
+    twice the time. KLU is never set where the deck runs .noise."""
     edits = [(r'^\.include spice/lna\.spice$', f'.include {top}')] if top != "spice/lna.spice" else []
     if klu:
         edits.append((r'^(\.options num_threads=1)$', r'\1 klu'))
+        edits.append((r'^(tran .*)$', 'option sparse\n\\1'))
     return edited(text, edits, where) if edits else text
 
 
@@ -294,16 +298,22 @@ def read_printed(text, where):
     return found
 
 
-def figures(folder, names=tuple(FIGURES)):
-    """The named figures from a signoff sim folder of the ac bench, and of
-    the noise bench where nf_hg is named."""
-    folder = Path(folder)
-    values = folder / "spec" / "values.csv"
-    log = folder / "spec" / "ac" / "tt" / "run.log"
-    for path in (values, log):
-        if not path.is_file():
-            raise RecordError(f"no {path}")
-    found = {**read_values(values.read_text(), str(values)), **read_printed(log.read_text(), str(log))}
+def figures(folders, names=tuple(FIGURES)):
+    """The named figures from signoff sim folders, one of which ran the ac
+    bench."""
+    found = {}
+    logs = [Path(folder) / "spec" / "ac" / "tt" / "run.log" for folder in folders]
+    if not any(log.is_file() for log in logs):
+        raise RecordError(f"no {logs[0]}")
+    for folder in folders:
+        values = Path(folder) / "spec" / "values.csv"
+        if not values.is_file():
+            raise RecordError(f"no {values}")
+        found.update(read_values(values.read_text(), str(values)))
+    for log in logs:
+        if log.is_file():
+            found.update(read_printed(log.read_text(), str(log)))
+    folder = ", ".join(str(folder) for folder in folders)
     missing = [name for name in names if name not in found]
     if missing:
         raise RecordError(f"{folder}: no figure for {', '.join(missing)}")
@@ -364,9 +374,11 @@ def record(c_only, rc, variants, resistances, commands, minutes, resistors):
     lines += [f"    {command}" for command in commands]
     lines += ["",
               "The RC runs leave out the gate resistor of ``spice/lna.spice``, because",
-              "the RC netlist carries M1's gate resistance itself, and factor their ac",
-              "deck with KLU. The noise deck keeps Sparse, as KLU breaks ``.noise``.",
-              f"The RC runs took {minutes:.1f} min of wall time on two cores.", "",
+              "the RC netlist carries M1's gate resistance itself. Their ac deck factors",
+              "the ac analyses with KLU and its start-up transient with Sparse, which",
+              "takes fewer steps there. The noise deck keeps Sparse, as KLU breaks",
+              "``.noise``. The RC runs, one bench each and two at a time, took",
+              f"{minutes:.1f} min of wall time.", "",
               "2. Results",
               "==========", "",
               "The table gives each figure of both extractions, the difference (RC less",
@@ -385,13 +397,13 @@ def record(c_only, rc, variants, resistances, commands, minutes, resistors):
                 (f"{allowed * 1e3:g} MHz" if unit == "GHz" else f"{allowed:g}")
             shown_within = "yes" if within else "no"
             if not within:
-                outside.append(label.lower())
+                outside.append(label)
         lines.append(f"{label:<37} {unit:<4} {shown(name, c_only[name]):>8} {shown(name, rc[name]):>8} "
                      f"{shown(name, delta, True):>10} {shown_allowed:>9} {shown_within:<6}")
     lines += [rule, ""]
     if outside:
-        lines += ["These figures differ by more than their agreement: " + ", ".join(outside) + ".",
-                  "\"LNA design notes\", note 19, gives the cause.", ""]
+        lines += ["The figures below differ by more than their agreement. \"LNA design",
+                  "notes\", note 20, gives the cause.", ""] + [f"* {label}" for label in outside] + [""]
     else:
         lines += ["Every figure agrees within its agreement.", ""]
 
@@ -443,33 +455,71 @@ def run(command):
     return (time.monotonic() - start) / 60.0
 
 
+def run_two_at_a_time(commands):
+    """Run the commands two at a time, one core each; minutes of wall time."""
+    start = time.monotonic()
+    waiting = list(commands)
+    running = []
+    failed = []
+    while waiting or running:
+        while waiting and len(running) < 2:
+            command = waiting.pop(0)
+            print(" ".join(command), flush=True)
+            running.append((command, subprocess.Popen(command, cwd=ROOT)))
+        time.sleep(2)
+        for item in list(running):
+            command, job = item
+            if job.poll() is not None:
+                running.remove(item)
+                if job.returncode != 0:
+                    failed.append(f"'{' '.join(command)}' failed with exit {job.returncode}")
+    if failed:
+        raise RecordError("; ".join(failed))
+    return (time.monotonic() - start) / 60.0
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="rc_record.py", description="ac and noise at tt, C-only against RC.")
-    parser.parse_args(argv)
-    tt = ["--corner", "tt", "--samples", "0"]
+    parser.add_argument("--from-runs", action="store_true",
+                        help="write the record again from the runs already in build/rc")
+    args = parser.parse_args(argv)
+    tt = ["--corner", "tt", "--samples", "0", "-j", "1"]
     extract = ["signoff", "extract", f"{OUT}/lna.toml", "lna_core", "--to", f"{OUT}/extracted", "--out", f"{OUT}/extract"]
-    c_only = ["signoff", "sim", "signoff/lna.toml", "ac", "noise", *tt, "-j", "2", "--out", f"{OUT}/sim_c"]
-    rc_run = ["signoff", "sim", f"{OUT}/lna.toml", "ac", "noise", *tt, "-j", "2", "--out", f"{OUT}/sim_rc"]
-    variant_runs = {name: ["signoff", "sim", f"{OUT}/{name}.toml", *benches, *tt, "-j", str(len(benches)),
-                           "--out", f"{OUT}/sim_{name}"]
-                    for name, (_, _, _, benches) in VARIANTS.items()}
+    c_only = ["signoff", "sim", "signoff/lna.toml", "ac", "noise", "--corner", "tt", "--samples", "0", "-j", "2",
+              "--out", f"{OUT}/sim_c"]
+
+    # every RC run, one bench a run, the noise runs first as they take longest
+    benches = {"rc": ["ac", "noise"], **{name: entry[3] for name, entry in VARIANTS.items()}}
+    runs = {(name, bench): ["signoff", "sim", f"{OUT}/{name if name != 'rc' else 'lna'}.toml", bench, *tt,
+                            "--out", f"{OUT}/sim_{name}_{bench}"]
+            for name, names in benches.items() for bench in names}
+    order = sorted(runs, key=lambda key: key[1] != "noise")
+    clock = ROOT / OUT / "minutes.txt"
     try:
-        prepare()
-        run(extract)
-        prepare_variants()
-        run(c_only)
-        minutes = run(rc_run)
-        for command in variant_runs.values():
-            minutes += run(command)
+        if args.from_runs:
+            if not clock.is_file():
+                raise RecordError(f"no {clock}: run make rc first")
+            minutes = finite(clock.read_text().strip(), str(clock))
+        else:
+            prepare()
+            run(extract)
+            prepare_variants()
+            run(c_only)
+            minutes = run_two_at_a_time([runs[key] for key in order])
+            clock.write_text(f"{minutes:.2f}\n")
         netlist = (ROOT / OUT / "extracted" / "lna_core.spice").read_text()
         resistances = [(label, net, resistance(netlist, net, first, second))
                        for label, net, first, second in RESISTANCES]
-        variants = {name: figures(ROOT / OUT / f"sim_{name}",
-                                  [figure for figure in FIGURES if figure != "nf_hg" or "noise" in benches])
-                    for name, (_, _, _, benches) in VARIANTS.items()}
-        commands = [" ".join(command) for command in (extract, c_only, rc_run, *variant_runs.values())]
-        text, outside = record(figures(ROOT / OUT / "sim_c"), figures(ROOT / OUT / "sim_rc"), variants,
-                               resistances, commands, minutes, resistor_count(ROOT / OUT / "extracted" / "lna_core.spice"))
+
+        def folders(name):
+            return [ROOT / OUT / f"sim_{name}_{bench}" for bench in benches[name]]
+
+        variants = {name: figures(folders(name), [figure for figure in FIGURES
+                                                  if figure != "nf_hg" or "noise" in benches[name]])
+                    for name in VARIANTS}
+        commands = [" ".join(command) for command in (extract, c_only, *(runs[key] for key in order))]
+        text, outside = record(figures([ROOT / OUT / "sim_c"]), figures(folders("rc")), variants, resistances,
+                               commands, minutes, resistor_count(ROOT / OUT / "extracted" / "lna_core.spice"))
     except RecordError as error:
         print(f"rc_record: {error}", file=sys.stderr)
         return 1
