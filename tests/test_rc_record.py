@@ -19,7 +19,7 @@ C_ONLY = {"gain_hg": 18.0, "step_least": 9.9, "step_most": 10.0, "s11_hg": -18.0
           "peak_hg": 2.440, "nf_hg": 1.80, "idd_hg": 5.0, "idd_lg": 6.0}
 
 
-def run_folder(tmp_path, values="rc_values.csv", log="rc_ac_run.log"):
+def run_folder(tmp_path, values="rc_values.csv", log="rc_ac_printed.txt"):
     folder = tmp_path / "run"
     (folder / "spec" / "ac" / "tt").mkdir(parents=True)
     shutil.copy(CASES / values, folder / "spec" / "values.csv")
