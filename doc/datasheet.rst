@@ -46,10 +46,9 @@ coils, transformer and decoupling. The runs are listed below.
 === ================================================================= ======================================
 Run Command                                                           Figures
 === ================================================================= ======================================
-A   ``signoff run signoff/lna.toml``, as ``.ci/run`` calls it         sign-off rows, the model's IIP3 in CI
-B   ``signoff sim signoff/lna.toml BENCH --corner CORNER``            the model's agreement (section 7)
-C   ``make iip3``, recorded in ``doc/iip3.rst``                       linearity at tt, schematic (section 6)
-D   ``make characteristics``, recorded in ``doc/characteristics.rst`` electrical characteristics (section 4)
+A   ``signoff run signoff/lna.toml``, as ``.ci/run`` calls it         sign-off rows, IIP3 and the model (6, 7)
+B   ``make iip3``, recorded in ``doc/iip3.rst``                       both ranges at tt, extracted (section 6)
+C   ``make characteristics``, recorded in ``doc/characteristics.rst`` electrical characteristics (section 4)
 === ================================================================= ======================================
 
 2. Pins
@@ -102,7 +101,7 @@ recorded in ``doc/crossings.rst`` (``make crossings``, extracted).
 =============================
 
 The characteristics below were simulated on the extracted core at the five
-corners of section 3 by run D, which also runs the gain step over 30 fixed
+corners of section 3 by run C, which also runs the gain step over 30 fixed
 mismatch seeds at tt. The transformer's figure drives the lumped transformer
 alone from its computed source into the extracted core's C_t and the mixer
 load. Band figures are the worst of 168 points from 2.40 to 2.4835 GHz. The
@@ -189,34 +188,31 @@ is shown below, as its least and most value over the band for each seed.
 6. Linearity
 ============
 
-``make iip3`` records the linearity of both ranges at tt on the schematic
-core in ``doc/iip3.rst`` (run C): two tones of equal power at 2.440 and
-2.450 GHz from the 50 ohm source in transient, read at 2.430 and 2.460 GHz
-across the mixer load, and a single tone at 2.44 GHz raised in steps for the
-compression point. The figures are given below.
+The high-gain IIP3 is simulated in CI on the transistors of the extracted
+core at tt (run A, iip3 bench): two tones of equal power at 2.440 and
+2.450 GHz from the 50 ohm source in transient, at -40, -35 and -30 dBm a
+tone, read at 2.430 and 2.460 GHz across the mixer load. The IIP3 of the
+range is that of the weaker of the two products. The figures are given
+below.
 
-======================== =========== ===========
-Figure (schematic, tt)   High gain   Low gain
-======================== =========== ===========
-Gain, 2.44 GHz (dB)      17.94       7.56
-IIP3 (dBm)               -4.42       -2.77
-OIP3 (dBm)               13.54       4.64
-Input P1dB (dBm)         -14.40      -10.84
-======================== =========== ===========
+=============================================== ===========
+Figure (extracted, tt, run A)                   High gain
+=============================================== ===========
+IIP3 (dBm)                                      -4.07
+OIP3 (dBm)                                      13.80
+Slope of the fundamental                        0.994
+Slope of the third-order products               2.995
+Products above the numerical floor (dB)         60.6
+=============================================== ===========
 
 The high-gain IIP3 meets the stretch limit of the specification, -10 dBm or
-more. The third-order products rise with slopes of 2.97 to 3.06 in high gain
-and 2.78 in low gain over the levels used (-40 to -30 dBm and -30 to -20 dBm
-a tone), and lie 36 dB or more above the numerical floor of the runs. The
-IIP3 of a range is that of the weaker of the two products.
-
-In CI the stretch row is printed from the model (run A, iip3 bench), whose
-third-order term comes from M1's own curve: +1.2 dBm at tt from tones of -35
-to -25 dBm, with slopes of 0.99 and 3.03. The bench refuses slopes more than
-0.1 from 1 or 0.3 from 3. The model leaves out the cascode's and the
-output's nonlinearity, so its IIP3 is 5.6 dB above that of the
-transistors, and it serves as a check of the trend, not as the figure of
-the IP.
+more. The bench refuses slopes more than 0.05 from 1 or 0.15 from 3,
+products less than 20 dB above the floor and lines that move by more than
+0.5 dB between two windows. ``make iip3`` records both ranges with their
+compression points in ``doc/iip3.rst`` (run B). The kit's ESD diode model
+stops ngspice with "Timestep too small" near 0.1 V forward at RFIN, about
+-10 dBm available ("LNA design notes", note 28), so no transient bench
+drives RFIN harder than that.
 
 7. Behavioural model
 ====================
@@ -261,24 +257,31 @@ simulates the whole LNA with the model and with the transistors and prints
 the difference. The fit is tested on a core of known elements
 (``tests/test_corefit.py``).
 
-The table below gives the model's agreement with the extracted transistors
-at 2.44 GHz at each corner (run B, model bench). The specification holds the
-high-gain gain to within 1 dB.
+The model is fitted at 2.44 GHz. The table below gives its agreement with
+the extracted transistors at each corner (run A, model bench), at 2.44 GHz
+and at the band edges. The specification holds the high-gain gain at
+2.44 GHz to within 1 dB, and own rows hold the gain at the band edges to
+within 1 dB and S11 to within 2 dB.
 
-=========== ================= ================ ===================
-Corner      High-gain gain    Low-gain gain    High-gain NF
-            error (dB)        error (dB)       error (dB)
-=========== ================= ================ ===================
-tt          -0.027            0.066            -0.020
-ss_cold     -0.030            0.060            -0.008
-ss_hot      -0.026            0.070            -0.010
-ff_cold     -0.066            0.060            -0.061
-ff_hot      -0.075            0.058            -0.049
-=========== ================= ================ ===================
+======= ========= ========= ========= ========= ========= ========= =========
+Corner  HG gain   LG gain   HG NF     HG gain   HG gain   HG S11    HG S11
+        2.44 GHz  2.44 GHz  2.44 GHz  2.40 GHz  2.4835    2.40 GHz  2.4835
+        (dB)      (dB)      (dB)      (dB)      GHz (dB)  (dB)      GHz (dB)
+======= ========= ========= ========= ========= ========= ========= =========
+tt      -0.021    0.069     -0.005    -0.022    -0.019    -1.57     -0.62
+ss_cold -0.022    0.065     0.005     -0.025    -0.019    -1.21     -0.33
+ss_hot  -0.019    0.075     0.010     -0.023    -0.015    -1.52     -0.41
+ff_cold -0.059    0.063     -0.052    -0.054    -0.063    -1.40     -1.70
+ff_hot  -0.066    0.062     -0.033    -0.064    -0.067    -1.59     -1.23
+======= ========= ========= ========= ========= ========= ========= =========
 
-The model holds neither the bias, nor the supply's effect on gain, nor the
-start-up. Its supply current is a constant of each range. Its third-order
-term comes from M1 alone, so its IIP3 is an estimate (section 6).
+The model's third-order terms come from M1's channel current and the
+cascode node's curve. Its high-gain IIP3 at tt is -2.41 dBm, 1.67 dB above
+the transistors' (run A, iip3 bench), against the own row's 1 dB. The row
+is missed after three recorded attempts ("LNA design notes", note 23) and
+stands open in ``signoff/pending``. The model holds neither the bias, nor
+the supply's effect on gain, nor the start-up. Its supply current is a
+constant of each range.
 
 8. Layout
 =========
@@ -307,11 +310,11 @@ meet or re-check.
 * The largest input that the IP survives, and the ESD rating of the RFIN
   diodes, were not simulated.
 * The extraction of the core gives capacitance only.
-* At the fast hot corner the supply power on the extracted core (run D, power
+* At the fast hot corner the supply power on the extracted core (run C, power
   bench) is above the 16 mW that the specification sets at the typical
   corner, in both ranges.
-* Linearity was simulated at tt on the schematic alone (run C). It was not
-  simulated at the other corners or on the extracted core.
+* Linearity was simulated at tt alone, on the extracted core (runs A and B).
+  It was not simulated at the other corners.
 * The mu-factor falls toward 10 GHz in both ranges, and in low gain its least
   value lies at the end of the sweep. Above 10 GHz it was not simulated.
 * The coils were tuned on the extracted core, so the schematic alone is not

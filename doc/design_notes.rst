@@ -201,8 +201,7 @@ note 20 corrects. The test core gives k2 and k3 within 5 %
 (``tests/test_corefit.py``).
 
 19. Plot names in the two-range noise bench
-====================================
-
+===========================================
 
 The low-gain pass of the noise bench first read its operating point as
 ``op2``, as the ac bench does. ngspice gives every ``.noise`` an operating
@@ -211,7 +210,7 @@ was ``op4`` and the guard stopped the run with "vector op2.idd_lg is not
 available" (``signoff sim signoff/lna.toml noise --corner tt``, extracted).
 The bench now takes the low-gain operating point and noise plots by name from
 ``$curplot``.
-=======
+
 20. Third-order term fitted below the bias
 ==========================================
 
