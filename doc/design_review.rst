@@ -236,9 +236,10 @@ rows 18 to 27 here.
      - Every bias branch and ring side reaches the VSS or VDD trunk in metal,
        M1's ring is strapped in metal, and metal 3 runs over the VSS trunk.
        Sign-off stays on the C-only extraction.
-     - ``make rc``, recorded in the RC extraction record with the C-only
-       figures beside it; what differs by more than its agreement is
-       explained in the design notes with the resistances that cause it.
+     - ``make rc``, recorded in the RC extraction record: step, peak and
+       current now agree (9.88 to 9.97 dB, -8 MHz, +0.8 %); gain (-0.40 dB)
+       and NF (+0.54 dB) do not, from M1's gate network (8.0 ohm), bodies
+       and cascode contacts ("LNA design notes", note 24).
    * - 19
      - The schematic holds no wiring, so it is unmatched, and the linearity
        record was taken on it.
@@ -255,7 +256,9 @@ rows 18 to 27 here.
      - Lone MIM units extracted against the kit's model; the excess and its
        effect on the peak are recorded. C_t and C_d stay tuned on Magic's
        netlist, which sign-off simulates.
-     - ``make mim`` and its design note.
+     - ``make mim``: +4.65 % on C_t's unit, +4.62 % on C_d, +4.34 % on a
+       30 um unit; without the excess the peak moves from 2.437 to
+       2.462 GHz ("LNA design notes", note 26).
    * - 21
      - M1's gate resistance estimate of 2.1 ohm left out the poly contacts
        and the source contacts, and NF read 1.91 dB with 4.6 ohm.
@@ -314,3 +317,10 @@ rows 18 to 27 here.
        figures left the characteristics table. The "largest input survived"
        was not simulated and is listed as a limitation.
      - ``make characteristics`` and datasheet section 4.
+   * - 28
+     - The start-up pull-up XMSU1 (pfet W 0.42, L 20) fails ngspice's model
+       check at ss (negative Pclm), which the kit's own setting hides.
+     - minor
+     - XMSU1 is W 0.42, L 10 in the schematic and the layout, whose model
+       passes the check at every process and at -40, 27 and 105 C.
+     - Row ``startup`` at every corner; "LNA design notes", note 27.
