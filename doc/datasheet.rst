@@ -309,7 +309,10 @@ meet or re-check.
   -51 MHz per nH of bond.
 * The largest input that the IP survives, and the ESD rating of the RFIN
   diodes, were not simulated.
-* The extraction of the core gives capacitance only.
+* The extraction of the core gives capacitance only. Magic's RC extraction
+  of the same layout at tt gives 0.40 dB less high-gain gain and 0.54 dB
+  more noise figure, with the step, peak and current within 0.3 dB, 10 MHz
+  and 2 % (``make rc``, recorded in ``doc/rc.rst``).
 * At the fast hot corner the supply power on the extracted core (run C, power
   bench) is above the 16 mW that the specification sets at the typical
   corner, in both ranges.

@@ -186,7 +186,10 @@ inductance of the wiring; the gate resistance and source route above stand
 in for the two that matter. Its parallel fingers are merged into devices with
 `m` for the benches, which keeps every net and capacitor ("LNA design notes",
 note 15). The coils, transformer and decoupling are not
-drawn: their layout, Q and coupling to the core are the user's.
+drawn: their layout, Q and coupling to the core are the user's. Magic's RC extraction of the same layout
+at tt (`make rc`, `doc/rc.rst`) gives 0.40 dB less gain and 0.54 dB more
+noise figure, because of M1's gate network, bodies and cascode contacts;
+the step, peak and supply current agree within 0.3 dB, 10 MHz and 2 %.
 
 ## 4. Set-up and use
 
