@@ -149,7 +149,7 @@ crossings: pdk netlists venv pex ## shortest benches at the crossing corners (do
 	@[ -f tools/crossings.py ] || { echo "tools/crossings.py is missing: the crossings target has no script yet" >&2; exit 1; }
 	$(VENVPATH) python3 tools/crossings.py
 
-iip3: pdk netlists venv ## IIP3 and P1dB of both ranges at tt on the schematic core (doc/iip3.rst)
+iip3: pdk netlists venv pex ## IIP3 and P1dB of both ranges at tt on the extracted core (doc/iip3.rst)
 	@[ -f tools/iip3.py ] || { echo "tools/iip3.py is missing: the iip3 target has no script yet" >&2; exit 1; }
 	$(VENVPATH) python3 tools/iip3.py
 

@@ -266,3 +266,44 @@ current of about 9 nA at 10.8 mV a tone, and the model's none. The part that
 is missing acts at the resonant gate, and the model's linear gate network
 with one cubic in the channel cannot carry it. The best figure is +1.71 dB,
 and the row stands in ``signoff/pending``.
+
+23. Floor of the linearity record
+================================
+
+The record on the schematic read a low-gain floor of -112.5 dBm against
+-148 dBm in high gain, as the design review found (finding 22). On the
+extracted core a single tone of -40 dBm from 1.0 us shows the cause. The
+lines 10 MHz each side of the tone fall by about 7.6 dB every 100 ns in high
+gain and 6.2 dB in low gain, together with the supply current, which is
+still settling after the 0.2 us supply ramp (5.911 to 5.811 mA in high gain
+from 1.1 to 2.0 us). At 1.6 us, where the record used to read, they stood at
+-122.4 dBm in high gain and -115.3 dBm in low gain, only 11 dB under the
+low-gain products of -40 dBm tones. The floor is the drift of the gain with
+the settling bias, not an error of the time step. The two-tone runs now
+start at 1.8 us and are read from 2.0 to 2.1 us, where the floor is
+-151.1 dBm in high gain and -140.4 dBm in low gain, 57 and 36 dB under the
+lowest products. Both ranges run from -40 dBm, within the slope bands of
+0.05 and 0.15 (run ``make iip3``, extracted core, ``doc/iip3.rst``).
+
+The fine run of that record (1 ps, reltol 1e-4) reads the high-gain products
+at -40 dBm 1.7 dB above the 2 ps run, while its IIP3 check moves 0.17 dB. In
+decks built from the iip3 bench and kept in no file, the same level at
+0.5 ps agreed with 2 ps within 0.22 dB, reltol 1e-4 at 2 ps changed nothing,
+and at -30 dBm 1 ps and 2 ps agreed, so the 1 ps step is the outlier.
+
+24. ESD diode at RFIN in large-signal runs
+==========================================
+
+The compression sweeps of ``make iip3`` on the extracted core stopped with
+"Timestep too small" (trouble with node "vdd") as the step to -8 dBm began
+in high gain and the step to -10 dBm in low gain, with trapezoidal and with
+gear integration, and with the steps brought in smoothly. A single low-gain
+tone of -10 dBm from the operating point stopped the same way after 0.29 ns,
+with RFIN at -0.098 V, and ran once the pad's ESD diodes were left out. A
+lone ``sky130_fd_pr__diode_pw2nd_05v5`` of area 50 and perimeter 104 driven
+by a 0.3 V sine through 50 ohm stops as it reaches 0.1 V forward, and runs
+with either its area or its perimeter set to zero. These decks are not kept.
+The kit's diode (level 3, sidewall potential 0.2 V) thus stops this ngspice
+near 0.1 V forward, about -10 dBm available at RFIN. The sweeps of ``make
+iip3`` end at -10 dBm in high gain and -12 dBm in low gain, and any bench
+that drives RFIN harder meets the same limit.

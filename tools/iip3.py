@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# iip3.py   two-tone intercept and compression at tt, schematic
+# iip3.py   two-tone intercept and compression at tt, extracted core
 # ----------------------------------------------------------------------------
 
 import math
@@ -16,14 +16,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lnameas.twotone import (compression_point, intercept, tone_amplitudes,  # noqa: E402
+from lnameas.twotone import (FLOOR_MARGIN_DB, SETTLE_LIMIT_DB, SLOPE_BANDS,  # noqa: E402
+                             compression_point, intercept, judged_intercept, tone_amplitudes,
                              worst_intercept)
 from lnameas.wrdata import MeasureError, read_table  # noqa: E402
 
 OUT     = ROOT / "build" / "iip3"
 REPORT  = ROOT / "doc" / "iip3.rst"
-LEAVES  = ["lna_stage", "lna_steer", "lna_bias", "lna_tune", "lna_decap", "coil_gate", "coil_degen", "xfmr"]
-JOBS    = 3
+CORE    = ROOT / "build" / "pex" / "lna_core.spice"
+LEAVES  = ["lna_decap", "coil_gate", "coil_degen", "xfmr"]
+JOBS    = 2
 
 # ---- conditions ----------------------------------------------------------------
 
@@ -42,27 +44,45 @@ LINES   = [LOWER, F1, F2, UPPER]
 # starts and settles the same way 0.8 us sooner, and every run pays for each
 # microsecond at the 2 ps step.
 RAMP        = 0.2e-6
-TONES_ON    = 1.4e-6
-WINDOW      = (1.6e-6, 1.7e-6)
-EARLIER     = (1.5e-6, 1.6e-6)
-SAVE_FROM   = 1.49e-6
+SWEEP_ON    = 1.4e-6
+
+# The bias is still settling after the ramp: the supply current falls with a
+# time constant near 100 ns, and the gain moves with it, which puts lines
+# 10 MHz each side of a tone at about -115 dBm in low gain at 1.6 us, for
+# -40 dBm in. The two-tone runs therefore start at 1.8 us and are read from
+# 2.0 us.
+TONES_ON    = 1.8e-6
+WINDOW      = (2.0e-6, 2.1e-6)
+EARLIER     = (1.9e-6, 2.0e-6)
+SAVE_FROM   = 1.89e-6
+
 STEP        = 2e-12
 FINE_STEP   = 1e-12
 FINE_RELTOL = 1e-4
 
+# The floor runs start their tone at 1.0 us and are read in every 100 ns
+# window up to the range's own, which shows how the floor settles.
+FLOOR_ON    = 1.0e-6
+SETTLE_STEP = 0.1e-6
+
 HIGH_LEVELS  = [-40.0, -37.5, -35.0, -32.5, -30.0]
-LOW_LEVELS   = [level + 10 for level in HIGH_LEVELS]
-SWEEP_LEVELS = [-40.0, -30.0, -24.0, -22.0, -20.0, -18.0, -16.0, -14.0, -12.0, -10.0, -8.0, -6.0, -4.0]
+LOW_LEVELS   = list(HIGH_LEVELS)
+# The kit's ESD diode at RFIN stops ngspice ("Timestep too small") once it is
+# forward biased by 0.1 V, which a lone diode driven through 50 ohm repeats.
+# RFIN swings that far near -10 dBm in low gain and -8 dBm in high gain, so
+# the sweeps end below those levels.
+HIGH_SWEEP   = [-40.0, -30.0, -24.0, -22.0, -20.0, -19.0, -18.0, -17.0, -16.0, -15.0, -14.0, -13.0, -12.0,
+                -11.0, -10.0]
+LOW_SWEEP    = HIGH_SWEEP[:-2]
 SEGMENT      = 150e-9
 SEGMENT_READ = 50e-9
+
+SWEEP_RISE   = 10e-9
 
 # ---- limits --------------------------------------------------------------------
 
 STRETCH_DBM      = -10.0
-SLOPE_BANDS      = {"slope_fundamental": (0.9, 1.1), "slope_im3": (2.7, 3.3)}
-FLOOR_MARGIN_DB  = 20.0
 STEP_CHANGE_DB   = 0.2
-SETTLE_CHANGE_DB = 0.5
 SWEEP_SETTLE_DB  = 0.05
 IDD_LEAST        = 3.0e-3
 
@@ -79,6 +99,9 @@ class Run:
     folder: Path = None
     error: str = ""
     seconds: float = 0.0
+
+    window: tuple = WINDOW
+    earlier: tuple = EARLIER
 
 
 def emf(level_dbm):
@@ -99,25 +122,30 @@ def two_tone(name, high_gain, level, **changes):
 
 
 def one_tone(name, high_gain, level):
-    return Run(name, high_gain, [(emf(level), F1, TONES_ON)], WINDOW[1], SAVE_FROM)
+    return Run(name, high_gain, [(emf(level), F1, FLOOR_ON)], WINDOW[1], FLOOR_ON)
 
 
-def sweep(name, high_gain):
+def sweep(name, high_gain, levels):
     # Each rise of the level is a tone of its own that starts a whole number of
-    # periods after the first, so all of them stay in phase.
+    # periods after the first, so all of them stay in phase. A damped copy of
+    # opposite sign starts with it, so the rise comes in over SWEEP_RISE with
+    # no jump in slope: started abruptly, the -8 dBm step in high gain and the
+    # -10 dBm step in low gain stopped with "Timestep too small".
     tones = []
     previous = 0.0
-    for index, level in enumerate(SWEEP_LEVELS):
-        tones.append((emf(level) - previous, F1, TONES_ON + index * SEGMENT))
+    for index, level in enumerate(levels):
+        start = SWEEP_ON + index * SEGMENT
+        tones.append((emf(level) - previous, F1, start))
+        tones.append((previous - emf(level), F1, start, 1 / SWEEP_RISE))
         previous = emf(level)
-    return Run(name, high_gain, tones, TONES_ON + len(SWEEP_LEVELS) * SEGMENT, TONES_ON)
+    return Run(name, high_gain, tones, SWEEP_ON + len(levels) * SEGMENT, SWEEP_ON)
 
 
 def plan():
     """Every run, the longest first."""
     runs = [two_tone("hg_fine", True, HIGH_LEVELS[0], step=FINE_STEP, options=f" reltol={FINE_RELTOL:g}"),
-            sweep("sweep_hg", True),
-            sweep("sweep_lg", False)]
+            sweep("sweep_hg", True, HIGH_SWEEP),
+            sweep("sweep_lg", False, LOW_SWEEP)]
     runs += [two_tone(f"hg_{index}", True, level) for index, level in enumerate(HIGH_LEVELS)]
     runs += [two_tone(f"lg_{index}", False, level) for index, level in enumerate(LOW_LEVELS)]
     runs += [one_tone("floor_hg", True, HIGH_LEVELS[0]), one_tone("floor_lg", False, LOW_LEVELS[0])]
@@ -134,9 +162,8 @@ def deck(run):
              f".lib {library} {CORNER}",
              f".temp {TEMP}",
              f".param vdd={VDD:.2f}",
-             "* lna.spice comes first: ngspice looks for the lna_core.spice that it",
-             "* includes in the folder of the file included last",
-             f".include {ROOT / 'spice' / 'lna.spice'}"]
+             f".include {OUT / 'lna.spice'}",
+             f".include {CORE}"]
     lines += [f".include {ROOT / 'build' / 'netlist' / leaf}.spice" for leaf in LEAVES]
     lines += [f".include {ROOT / 'benches' / name}.spice" for name in ("package", "mixer_load")]
     lines += [f".options num_threads=1{run.options}",
@@ -147,9 +174,11 @@ def deck(run):
               f"vgsel    gsel_in  0        {ramp if run.high_gain else 'dc 0'}",
               "rgsel    gsel_in  gsel     50"]
     node = "0"
-    for index, (amplitude, freq, start) in enumerate(run.tones):
+    for index, (amplitude, freq, start, *damping) in enumerate(run.tones):
         top = "rf_in" if index == len(run.tones) - 1 else f"tone{index}"
-        lines.append(f"{'vtone' + str(index):<8} {top:<8} {node:<8} dc 0 sin(0 {amplitude:.6e} {freq:.6e} {start:.6e})")
+        theta = f" {damping[0]:.6e}" if damping else ""
+        lines.append(f"{'vtone' + str(index):<8} {top:<8} {node:<8} dc 0 "
+                     f"sin(0 {amplitude:.6e} {freq:.6e} {start:.6e}{theta})")
         node = top
     lines += ["rsource  rf_in    rfpin    50",
               "xrfpad   rfpin    rfin     vss   package_rfin",
@@ -172,12 +201,22 @@ def deck(run):
     return "\n".join(lines) + "\n"
 
 
+def write_top():
+    """The top cell without its .include of the core's schematic, so that the
+    extracted core is the one simulated."""
+    OUT.mkdir(parents=True, exist_ok=True)
+    text = (ROOT / "spice" / "lna.spice").read_text().splitlines(keepends=True)
+    (OUT / "lna.spice").write_text("".join(line for line in text if not line.lower().startswith(".include")))
+
+
 def simulate(run):
     run.folder = OUT / run.name
     if run.folder.exists():
         shutil.rmtree(run.folder)
     run.folder.mkdir(parents=True)
-    (run.folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    # Twelve digits: at wrdata's default of eight, two steps under 0.01 ps apart
+    # were written with one time, and the spectrum then refused the table.
+    (run.folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=12\n")
     (run.folder / "deck.spice").write_text(deck(run))
 
     began = time.monotonic()
@@ -208,7 +247,8 @@ def read_output(run):
     return read_table(run.folder / "output.txt")
 
 
-def lines_dbm(run, table, window=WINDOW, frequencies=LINES):
+def lines_dbm(run, table, window=None, frequencies=LINES):
+    window = window or run.window
     inside = (table.scale >= window[0]) & (table.scale <= window[1])
     if not inside.any():
         raise MeasureError(f"{run.name}: no point in {window[0]:g} to {window[1]:g} s")
@@ -220,17 +260,29 @@ def lines_dbm(run, table, window=WINDOW, frequencies=LINES):
     return [dbm(amplitude) for amplitude in amplitudes], idd
 
 
-def two_tone_range(runs, levels):
-    rows = []
-    settle = 0.0
+def two_tone_range(runs, levels, floor_run):
+    """Lines of each level, the intercept of each side, and the judgement of the
+    slopes, the floor (from one tone at the lowest level) and the settling."""
+    rows, earlier = [], []
     for run, level in zip(runs, levels):
         table = read_output(run)
         present, idd = lines_dbm(run, table)
-        earlier, _ = lines_dbm(run, table, EARLIER)
-        settle = max(settle, *(abs(a - b) for a, b in zip(present, earlier)))
+        before, _ = lines_dbm(run, table, run.earlier)
         rows.append([level, *present, idd])
-    sides = fit(rows)
-    return {"rows": rows, "sides": sides, "worst": worst_intercept(sides), "settle": settle}
+        earlier.append(before)
+    floor_table = read_output(floor_run)
+    single, _ = lines_dbm(floor_run, floor_table)
+    judged = judged_intercept(levels, [row[1:5] for row in rows], earlier,
+                              max(single[0], single[2], single[3]))
+
+    settling = []
+    for index in range(1, int(round((floor_run.window[1] - FLOOR_ON) / SETTLE_STEP))):
+        start = FLOOR_ON + index * SETTLE_STEP
+        found, idd = lines_dbm(floor_run, floor_table, (start, start + SETTLE_STEP))
+        settling.append([start, found[0], found[1], found[3], idd])
+    return {"rows": rows, "sides": judged["sides"], "worst": judged["worst"], "settle": judged["settle_db"],
+            "floor": judged["floor_dbm"], "margin": judged["floor_margin_db"], "faults": judged["faults"],
+            "settling": settling}
 
 
 def fit(rows):
@@ -239,26 +291,21 @@ def fit(rows):
     return {"lower": intercept(levels, first, lower), "upper": intercept(levels, second, upper)}
 
 
-def sweep_range(run):
+def sweep_range(run, levels):
+    """Gain at each step and P1dB; where the gain never falls 1 dB, P1dB is None and
+    the record gives the highest level as its bound."""
     table = read_output(run)
     gains = []
     settle = 0.0
-    for index, level in enumerate(SWEEP_LEVELS):
-        end = TONES_ON + (index + 1) * SEGMENT
+    for index, level in enumerate(levels):
+        end = SWEEP_ON + (index + 1) * SEGMENT
         (last,), _ = lines_dbm(run, table, (end - SEGMENT_READ, end), [F1])
         (before,), _ = lines_dbm(run, table, (end - 2 * SEGMENT_READ, end - SEGMENT_READ), [F1])
         settle = max(settle, abs(last - before))
         gains.append(last - level)
-    result = {"gains": gains, "settle": settle}
-    result["p1db"] = compression_point(SWEEP_LEVELS, gains)
+    result = {"levels": levels, "gains": gains, "settle": settle, "fall": gains[0] - min(gains)}
+    result["p1db"] = compression_point(levels, gains) if result["fall"] >= 1.0 else None
     return result
-
-
-def floor_check(run, lowest_im3):
-    """Strongest line at the other three frequencies of a single tone at 2.44 GHz."""
-    table = read_output(run)
-    floor, _ = lines_dbm(run, table, WINDOW, [LOWER, F2, UPPER])
-    return {"floor": max(floor), "margin": lowest_im3 - max(floor)}
 
 
 def fine_check(run, high):
@@ -281,33 +328,19 @@ def measure(runs):
         except MeasureError as error:
             failures.append(f"{key}: {error}")
 
-    attempt("high", two_tone_range, [runs[f"hg_{index}"] for index in range(len(HIGH_LEVELS))], HIGH_LEVELS)
-    attempt("low", two_tone_range, [runs[f"lg_{index}"] for index in range(len(LOW_LEVELS))], LOW_LEVELS)
-    attempt("sweep_high", sweep_range, runs["sweep_hg"])
-    attempt("sweep_low", sweep_range, runs["sweep_lg"])
-    for key, name in (("high", "floor_hg"), ("low", "floor_lg")):
-        if key in results:
-            lowest = min(results[key]["rows"][0][1], results[key]["rows"][0][4])
-            attempt(f"floor_{key}", floor_check, runs[name], lowest)
+    attempt("high", two_tone_range, [runs[f"hg_{index}"] for index in range(len(HIGH_LEVELS))], HIGH_LEVELS,
+            runs["floor_hg"])
+    attempt("low", two_tone_range, [runs[f"lg_{index}"] for index in range(len(LOW_LEVELS))], LOW_LEVELS,
+            runs["floor_lg"])
+    attempt("sweep_high", sweep_range, runs["sweep_hg"], HIGH_SWEEP)
+    attempt("sweep_low", sweep_range, runs["sweep_lg"], LOW_SWEEP)
     if "high" in results:
         attempt("fine", fine_check, runs["hg_fine"], results["high"])
 
     # judgement
     for key, label in (("high", "high gain"), ("low", "low gain")):
-        if key not in results:
-            continue
-        for side, line in results[key]["sides"].items():
-            for slope, (least, most) in SLOPE_BANDS.items():
-                if not least <= line[slope] <= most:
-                    failures.append(f"{label}, {side} side: {slope.replace('_', ' ')} {line[slope]:.2f} "
-                                    f"is outside {least:g} to {most:g}, so the levels are not in the square-law region")
-        if results[key]["settle"] > SETTLE_CHANGE_DB:
-            failures.append(f"{label}: a line moved {results[key]['settle']:.2f} dB from the window before, "
-                            f"more than {SETTLE_CHANGE_DB:g} dB, so the run had not settled")
-        floor = results.get(f"floor_{key}")
-        if floor and floor["margin"] < FLOOR_MARGIN_DB:
-            failures.append(f"{label}: the lowest IM3 is only {floor['margin']:.1f} dB above the numerical floor "
-                            f"(at least {FLOOR_MARGIN_DB:g} dB is needed)")
+        if key in results:
+            failures += [f"{label}: {fault}" for fault in results[key]["faults"]]
     for key, label in (("sweep_high", "high gain"), ("sweep_low", "low gain")):
         if key in results and results[key]["settle"] > SWEEP_SETTLE_DB:
             failures.append(f"{label} sweep: the gain moved {results[key]['settle']:.3f} dB between the last two "
@@ -343,6 +376,14 @@ def pick(results, key, *path):
     return value
 
 
+def compression(results, key):
+    """P1dB of a sweep, or its bound where the gain never fell 1 dB."""
+    found = results.get(key)
+    if not found:
+        return "none"
+    return f"{found['p1db']:.2f}" if found["p1db"] is not None else f"above {found['levels'][-1]:g}"
+
+
 def paragraph(text):
     words, lines, line = text.split(), [], ""
     for word in words:
@@ -367,7 +408,7 @@ def record(runs, results, failures, wall):
              "=" * 31, "Linearity at the typical corner", "=" * 31, ""]
     lines += paragraph("The third-order intercept (IIP3) and the 1 dB compression point (P1dB) of the "
                        f"LNA are given below for both gain ranges at {CORNER}, {TEMP} C and VDD {VDD:.2f} V, on "
-                       "the schematic core. Every figure comes from one run of ``make iip3``, whose decks "
+                       "the extracted core. Every figure comes from one run of ``make iip3``, whose decks "
                        f"and logs are kept in build/iip3/. The run took {wall / 60:.1f} min with at most "
                        f"{JOBS} simulations at a time.")
     if failures:
@@ -379,14 +420,13 @@ def record(runs, results, failures, wall):
     lines += section(1, "Results")
     lines += paragraph("The table below gives the figures of both ranges. The IIP3 of a range is that of "
                        "the weaker side, the product at 2.430 GHz or at 2.460 GHz.")
-    rows = [[f"Gain at {SWEEP_LEVELS[0]:g} dBm, {F1 / 1e9:.2f} GHz (dB)", number(pick(results, "sweep_high", "gains", 0)),
+    rows = [[f"Gain at {HIGH_SWEEP[0]:g} dBm, {F1 / 1e9:.2f} GHz (dB)", number(pick(results, "sweep_high", "gains", 0)),
              number(pick(results, "sweep_low", "gains", 0))],
             ["IIP3 (dBm)", number(pick(results, "high", "worst", "iip3_dbm")),
              number(pick(results, "low", "worst", "iip3_dbm"))],
             ["OIP3 (dBm)", number(pick(results, "high", "worst", "oip3_dbm")),
              number(pick(results, "low", "worst", "oip3_dbm"))],
-            ["Input P1dB (dBm)", number(pick(results, "sweep_high", "p1db")),
-             number(pick(results, "sweep_low", "p1db"))]]
+            ["Input P1dB (dBm)", compression(results, "sweep_high"), compression(results, "sweep_low")]]
     lines += rst_table(["Figure", "High gain", "Low gain"], rows)
     iip3 = pick(results, "high", "worst", "iip3_dbm")
     if iip3 is None:
@@ -402,18 +442,19 @@ def record(runs, results, failures, wall):
 
     # conditions
     lines += section(2, "Conditions")
-    lines += paragraph("The whole LNA was simulated in ngspice transient: the core's leaf schematics as "
-                       "xschem netlists them (with junction areas, without wiring capacitance), the "
-                       "lumped coils and transformer, the decoupling, the bond wires of the package and "
-                       "the mixer load of 200 ohm and 0.1 pF. The tones come from a 50 ohm source and GSEL "
-                       "is driven through 50 ohm. The models are the kit's combined library at "
+    lines += paragraph("The whole LNA was simulated in ngspice transient: the extracted core (Magic's "
+                       "netlist of the drawn lna_core with its wiring capacitance, the parallel fingers "
+                       "merged by ``make pex``), the ESD diodes of the RFIN pad, the lumped coils and "
+                       "transformer, the decoupling, the package's bond wires and RFIN pad, and the mixer "
+                       "load of 200 ohm and 0.1 pF. The tones come from a 50 ohm source and GSEL is driven "
+                       "through 50 ohm. The models are the kit's combined library at "
                        f"{CORNER}. The settings of the runs are listed below.")
     settings = [["Supply", f"ramp from 0 to {VDD:.2f} V in {RAMP * 1e6:g} us"],
                 ["GSEL", f"ramps with the supply (high gain) or 0 V (low gain)"],
                 ["Tones", f"{F1 / 1e9:.3f} and {F2 / 1e9:.3f} GHz, equal available power"],
                 ["Products", f"{LOWER / 1e9:.3f} and {UPPER / 1e9:.3f} GHz"],
-                ["Tones start", f"{TONES_ON * 1e6:g} us, after the bias has settled"],
-                ["Window", f"{WINDOW[0] * 1e6:g} to {WINDOW[1] * 1e6:g} us, one period of 10 MHz"],
+                ["Tones start", f"{TONES_ON * 1e6:g} us, {FLOOR_ON * 1e6:.1f} us in the floor runs"],
+                ["Window", f"{WINDOW[0] * 1e6:.1f} to {WINDOW[1] * 1e6:.1f} us, one period of 10 MHz"],
                 ["High-gain levels", f"{HIGH_LEVELS[0]:g} to {HIGH_LEVELS[-1]:g} dBm a tone, "
                                      f"{len(HIGH_LEVELS)} levels"],
                 ["Low-gain levels", f"{LOW_LEVELS[0]:g} to {LOW_LEVELS[-1]:g} dBm a tone, "
@@ -439,9 +480,12 @@ def record(runs, results, failures, wall):
                 for row in results[key]["rows"]]
         lines += rst_table(["Input (dBm)", "2.430 GHz", "2.440 GHz", "2.450 GHz", "2.460 GHz", "IDD (mA)"],
                            rows, first=12)
+    band_tone, band_im3 = SLOPE_BANDS["slope_fundamental"][1], SLOPE_BANDS["slope_im3"][1]
     lines += paragraph("The fits of each side are given below. The slopes are the free least-squares "
                        "slopes of the output lines against the input level. The intercept comes from "
-                       "lines of slope 1 and 3 fitted through the points.")
+                       "lines of slope 1 and 3 fitted through the points. A side whose tone slope lies "
+                       f"more than {band_tone:g} from 1, or whose IM3 slope lies more than {band_im3:g} "
+                       "from 3, fails the run.")
     rows = []
     for key, label in (("high", "High"), ("low", "Low")):
         for side, line in (results.get(key) or {}).get("sides", {}).items():
@@ -449,50 +493,105 @@ def record(runs, results, failures, wall):
             rows.append([f"{label}, {product / 1e9:.3f} GHz", f"{line['slope_fundamental']:.3f}",
                          f"{line['slope_im3']:.3f}", f"{line['iip3_dbm']:.2f}", f"{line['oip3_dbm']:.2f}"])
     lines += rst_table(["Range, product", "Slope, tone", "Slope, IM3", "IIP3 (dBm)", "OIP3 (dBm)"], rows)
-    margins = [pick(results, key, "p1db") for key in ("sweep_high", "sweep_low")]
-    if None not in margins:
-        lines += paragraph(f"The highest two-tone level lies {margins[0] - HIGH_LEVELS[-1]:.1f} dB under the "
-                           f"input P1dB in high gain and {margins[1] - LOW_LEVELS[-1]:.1f} dB under it in low "
-                           "gain (section 4).")
+    margins = []
+    for key, top in (("sweep_high", HIGH_LEVELS[-1]), ("sweep_low", LOW_LEVELS[-1])):
+        found = results.get(key)
+        if not found:
+            break
+        margins.append(f"{found['p1db'] - top:.1f} dB" if found["p1db"] is not None
+                       else f"more than {found['levels'][-1] - top:.0f} dB")
+    if len(margins) == 2:
+        lines += paragraph(f"The highest two-tone level lies {margins[0]} under the input P1dB in high gain "
+                           f"and {margins[1]} under it in low gain (section 4).")
 
     # compression
     lines += section(4, "Compression")
     lines += paragraph(f"A single tone at {F1 / 1e9:.2f} GHz was raised in steps, one every "
-                       f"{SEGMENT * 1e9:g} ns from {TONES_ON * 1e6:g} us, and the gain was read over the "
+                       f"{SEGMENT * 1e9:g} ns from {SWEEP_ON * 1e6:g} us, and the gain was read over the "
                        f"last {SEGMENT_READ * 1e9:g} ns of each step. The gains of both ranges are given below.")
     rows = []
-    for index, level in enumerate(SWEEP_LEVELS):
+    for index, level in enumerate(HIGH_SWEEP):
+        low = pick(results, "sweep_low", "gains", index) if index < len(LOW_SWEEP) else None
         rows.append([f"{level:g}", number(pick(results, "sweep_high", "gains", index)),
-                     number(pick(results, "sweep_low", "gains", index))])
+                     number(low) if index < len(LOW_SWEEP) else "not run"])
     lines += rst_table(["Input (dBm)", "High gain (dB)", "Low gain (dB)"], rows, first=12, width=14)
     lines += paragraph("P1dB is the input level at which the gain has fallen 1 dB from its value at "
-                       f"{SWEEP_LEVELS[0]:g} dBm, interpolated linearly between the steps. It is "
-                       f"{number(pick(results, 'sweep_high', 'p1db'))} dBm in high gain and "
-                       f"{number(pick(results, 'sweep_low', 'p1db'))} dBm in low gain.")
+                       f"{HIGH_SWEEP[0]:g} dBm, interpolated linearly between the steps. It is "
+                       f"{compression(results, 'sweep_high')} dBm in high gain and "
+                       f"{compression(results, 'sweep_low')} dBm in low gain.")
+    for key, label in (("sweep_high", "high"), ("sweep_low", "low")):
+        sweep_result = results.get(key)
+        if sweep_result and sweep_result["p1db"] is None:
+            lines += paragraph(f"The {label}-gain sweep ends at {sweep_result['levels'][-1]:g} dBm, where "
+                               f"the gain has fallen {sweep_result['fall']:.2f} dB, so its P1dB lies above "
+                               "that level and is not measured.")
+    lines += paragraph(f"The sweeps end at {HIGH_SWEEP[-1]:g} dBm in high gain and {LOW_SWEEP[-1]:g} dBm in "
+                       "low gain. In earlier runs of this target a step to -8 dBm in high gain and to -10 dBm "
+                       "in low gain stopped the transient with \"Timestep too small\", once the kit's ESD "
+                       "diode at RFIN was forward biased by 0.1 V (\"LNA design notes\", note 24).")
 
     # checks
     lines += section(5, "Numerical checks")
     lines += paragraph("The checks below show that the runs had settled and that the time step and "
-                       "tolerances leave the products well above the numerical floor. The floor is the "
+                       "tolerances leave the products well above the floor of the runs. The floor is the "
                        f"strongest line at {LOWER / 1e9:.3f}, {F2 / 1e9:.3f} or {UPPER / 1e9:.3f} GHz "
-                       f"from a single tone at {F1 / 1e9:.3f} GHz at the lowest level of the range, where "
-                       "the circuit itself makes no line. The fine run repeats the lowest high-gain "
-                       f"level at {FINE_STEP * 1e12:g} ps and reltol {FINE_RELTOL:.0e}, and its IIP3 change "
-                       "is that of the high-gain fit with the fine run in place of that level.".replace("e-0", "e-"))
-    rows = [["Floor (dBm)", number(pick(results, "floor_high", "floor")),
-             number(pick(results, "floor_low", "floor")), ""],
-            ["Lowest IM3 over floor (dB)", number(pick(results, "floor_high", "margin")),
-             number(pick(results, "floor_low", "margin")), f"{FLOOR_MARGIN_DB:g} or more"],
+                       f"from a single tone at {F1 / 1e9:.3f} GHz at the lowest level of the range, read in "
+                       "the range's window, where the circuit itself makes no line. The fine run repeats "
+                       f"the lowest high-gain level at {FINE_STEP * 1e12:g} ps and reltol "
+                       f"{FINE_RELTOL:.0e}, and its IIP3 change is that of the high-gain fit with the fine "
+                       "run in place of that level.".replace("e-0", "e-"))
+    rows = [["Floor (dBm)", number(pick(results, "high", "floor")), number(pick(results, "low", "floor")), ""],
+            ["Lowest IM3 over floor (dB)", number(pick(results, "high", "margin")),
+             number(pick(results, "low", "margin")), f"{FLOOR_MARGIN_DB:g} or more"],
             ["Change from window before (dB)", number(pick(results, "high", "settle")),
-             number(pick(results, "low", "settle")), f"{SETTLE_CHANGE_DB:g} or less"],
+             number(pick(results, "low", "settle")), f"{SETTLE_LIMIT_DB:g} or less"],
             ["Line change in fine run (dB)", number(pick(results, "fine", "change")), "", ""],
             ["IIP3 change in fine run (dB)", number(pick(results, "fine", "iip3_change")), "",
              f"{STEP_CHANGE_DB:g} or less"],
             ["Sweep, last two reads (dB)", number(pick(results, "sweep_high", "settle"), 3),
              number(pick(results, "sweep_low", "settle"), 3), f"{SWEEP_SETTLE_DB:g} or less"]]
     lines += rst_table(["Check", "High gain", "Low gain", "Limit"], rows, first=30, width=12)
-    lines += paragraph(f"The change from the window before compares every line in {EARLIER[0] * 1e6:g} to "
-                       f"{EARLIER[1] * 1e6:g} us with the same line in the window.")
+    lines += paragraph("The change from the window before compares every line in the 100 ns before the "
+                       "window with the same line in the window.")
+
+    # settling of the floor
+    high_settling = pick(results, "high", "settling") or []
+    low_settling = pick(results, "low", "settling") or []
+    if high_settling or low_settling:
+        lines += paragraph(f"The single tone of the floor runs starts at {FLOOR_ON * 1e6:.1f} us, and its lines "
+                           f"are read in every {SETTLE_STEP * 1e9:g} ns window up to the range's own. The "
+                           "table below gives the strongest line 10 MHz from the tone and the supply current "
+                           "in each window.")
+        starts = sorted({round(row[0] * 1e9) for row in high_settling + low_settling})
+        rows = []
+        for start in starts:
+            cells = [f"{start / 1e3:.1f}"]
+            for settling in (high_settling, low_settling):
+                row = next((row for row in settling if round(row[0] * 1e9) == start), None)
+                cells += ([f"{max(row[1], row[3]):.1f}", f"{row[4] * 1e3:.3f}"] if row else ["", ""])
+            rows.append(cells)
+        lines += rst_table(["Window from (us)", "High, line (dBm)", "High, IDD (mA)", "Low, line (dBm)",
+                            "Low, IDD (mA)"], rows, first=16, width=15)
+    rates = {}
+    for label, settling in (("high", high_settling), ("low", low_settling)):
+        if len(settling) > 2:
+            found = [max(row[1], row[3]) for row in settling]
+            if settling[0][4] > settling[-1][4]:
+                rates[label] = (found[0] - found[-1]) / (len(found) - 1)
+    if rates.get("high", 0) > 1.0 and rates.get("low", 0) > 1.0:
+        lines += paragraph("The lines beside the tone fall by about "
+                           f"{rates['high']:.1f} dB every 100 ns in high gain and {rates['low']:.1f} dB in low "
+                           "gain, together with the supply current, which is still settling after the supply "
+                           "ramp. They are the slow drift of the gain with the bias, not an error of the time "
+                           "step, and they sit at the frequencies of the products. The two-tone runs are "
+                           f"therefore read from {WINDOW[0] * 1e6:.1f} us. The previous record, on the "
+                           "schematic core with tones from 1.4 us and low-gain tones of -30 dBm, read its "
+                           "floors at 1.6 us: -112.5 dBm in low gain against -148 dBm in high gain. It was not "
+                           "rerun on the schematic, and the slower settling of the low-gain bias seen here is "
+                           "the likely cause.")
+    elif high_settling or low_settling:
+        lines += paragraph("The lines beside the tone did not fall steadily with the supply current in this "
+                           "run, so the table above does not show a settling floor.")
 
     # runs
     lines += section(6, "Runs")
@@ -510,13 +609,14 @@ def main():
     began = time.monotonic()
     runs = plan()
     missing = [leaf for leaf in LEAVES if not (ROOT / "build" / "netlist" / f"{leaf}.spice").is_file()]
-    if missing or not os.environ.get("PDK_ROOT"):
+    if missing or not CORE.is_file() or not os.environ.get("PDK_ROOT"):
         problem = (f"no netlist of {', '.join(missing)} in build/netlist/ (make netlists)" if missing
+                   else f"no extracted core {CORE.relative_to(ROOT)} (make pex)" if not CORE.is_file()
                    else "PDK_ROOT is not set")
         for run in runs.values():
             run.error = problem
     else:
-        OUT.mkdir(parents=True, exist_ok=True)
+        write_top()
         with ThreadPoolExecutor(JOBS) as pool:
             list(pool.map(simulate, runs.values()))
 
