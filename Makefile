@@ -161,7 +161,7 @@ characteristics: pdk netlists venv pex ## datasheet figures at the five corners 
 	@[ -f tools/characteristics.py ] || { echo "tools/characteristics.py is missing: the characteristics target has no script yet" >&2; exit 1; }
 	$(VENVPATH) python3 tools/characteristics.py
 
-iip3: pdk netlists venv ## IIP3 and P1dB of both ranges at tt on the schematic core (doc/iip3.rst)
+iip3: pdk netlists venv pex ## IIP3 and P1dB of both ranges at tt on the extracted core (doc/iip3.rst)
 	@[ -f tools/iip3.py ] || { echo "tools/iip3.py is missing: the iip3 target has no script yet" >&2; exit 1; }
 	$(VENVPATH) python3 tools/iip3.py
 

@@ -209,9 +209,13 @@ The high-gain IIP3 meets the stretch limit of the specification, -10 dBm or
 more. The bench refuses slopes more than 0.05 from 1 or 0.15 from 3,
 products less than 20 dB above the floor and lines that move by more than
 0.5 dB between two windows. ``make iip3`` records both ranges with their
-compression points in ``doc/iip3.rst`` (run B). The kit's ESD diode model
+compression points in ``doc/iip3.rst`` (run B): high gain -4.17 dBm of IIP3
+and -13.75 dBm of input P1dB, low gain -3.52 dBm and above -12 dBm. That
+record was made on the extracted core before its returns were redrawn and
+M1's gate resistance was raised to 3.3 ohm, where the high-gain gain was
+0.16 dB higher, and was not run again on the final core. The kit's ESD diode model
 stops ngspice with "Timestep too small" near 0.1 V forward at RFIN, about
--10 dBm available ("LNA design notes", note 28), so no transient bench
+-10 dBm available ("LNA design notes", note 29), so no transient bench
 drives RFIN harder than that.
 
 7. Behavioural model
