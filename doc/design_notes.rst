@@ -276,7 +276,9 @@ grounded and the gate fed that way, the transistors' gate drew a third-order
 current of about 9 nA at 10.8 mV a tone, and the model's none. The part that
 is missing acts at the resonant gate, and the model's linear gate network
 with one cubic in the channel cannot carry it. The best figure is +1.71 dB,
-and the row stands in ``signoff/pending``.
+and the row stands in ``signoff/pending``. On the core with its returns
+redrawn (note 24) the same bench gives +1.67 dB, -2.41 against -4.07 dBm
+(``signoff run signoff/lna.toml``, extracted core and model).
 
 24. Bias returns through the tap rings
 ======================================
