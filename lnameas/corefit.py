@@ -123,21 +123,27 @@ def range_parameters(frequency, drives, drain_noise):
 
 # ---- nonlinearity ---------------------------------------------------------------
 
-def nonlinearity(time, gate, current, start, bias_tolerance=1e-3):
-    """k2 and k3 of i = g1 (v + k2 v^2 + k3 v^3) about the bias, the gate's value at
-    the first point, by least squares over the run from START. A term in dv/dt takes
-    up the capacitive current. The window must hold whole periods of the drive, and
-    its mean gate voltage must lie within BIAS_TOLERANCE of the bias."""
-    time, gate, current = (np.asarray(values, dtype=float) for values in (time, gate, current))
-    if time.ndim != 1 or time.shape != gate.shape or time.shape != current.shape:
-        raise ExtractError("time, gate voltage and current must be rows of one length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(gate)) and np.all(np.isfinite(current))):
-        raise ExtractError("time, gate voltage or current is not a number")
+def _transient(time, first, second, names, start):
+    """Two waveforms of one run as arrays, checked, and the fit window from START."""
+    time, first, second = (np.asarray(values, dtype=float) for values in (time, first, second))
+    if time.ndim != 1 or time.shape != first.shape or time.shape != second.shape:
+        raise ExtractError(f"time, {names[0]} and {names[1]} must be rows of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ExtractError(f"time, {names[0]} or {names[1]} is not a number")
     if np.any(np.diff(time) <= 0):
         raise ExtractError("time does not increase")
     window = time >= start
     if np.count_nonzero(window) < 50:
         raise ExtractError(f"{np.count_nonzero(window)} points from {start:g} s, need 50")
+    return time, first, second, window
+
+
+def nonlinearity(time, gate, current, start, bias_tolerance=1e-3):
+    """k2 and k3 of i = g1 (v + k2 v^2 + k3 v^3) about the bias, the gate's value at
+    the first point, by least squares over the run from START. A term in dv/dt takes
+    up the capacitive current. The window must hold whole periods of the drive, and
+    its mean gate voltage must lie within BIAS_TOLERANCE of the bias."""
+    time, gate, current, window = _transient(time, gate, current, ("gate voltage", "current"), start)
 
     swing = gate - gate[0]
     if np.ptp(swing[window]) == 0:
@@ -168,16 +174,7 @@ def cascode_curve(time, drain, cascode, start):
     is the current into DRN and v the cascode node's voltage, both about the bias at
     the first point, by least squares over the run from START. A term in du/dt
     takes up the node's capacitive current."""
-    time, drain, cascode = (np.asarray(values, dtype=float) for values in (time, drain, cascode))
-    if time.ndim != 1 or time.shape != drain.shape or time.shape != cascode.shape:
-        raise ExtractError("time, drain current and cascode voltage must be rows of one length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(drain)) and np.all(np.isfinite(cascode))):
-        raise ExtractError("time, drain current or cascode voltage is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise ExtractError("time does not increase")
-    window = time >= start
-    if np.count_nonzero(window) < 50:
-        raise ExtractError(f"{np.count_nonzero(window)} points from {start:g} s, need 50")
+    time, drain, cascode, window = _transient(time, drain, cascode, ("drain current", "cascode voltage"), start)
 
     current = drain - drain[0]
     if np.ptp(current[window]) == 0:

@@ -3,11 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import math
 
 import numpy as np
 
-from .wrdata import MeasureError, print_figure, read_table, run_command
+from .wrdata import MeasureError, print_all, read_table, run_command
 
 SPAN_SLACK     = 0.01
 END_POINTS     = 5
@@ -101,11 +100,7 @@ def main(argv):
 
     figures = thresholds(read_table(options.up), read_table(options.down), options.input, options.signal,
                          options.vdd, options.fraction, options.least_swing)
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"figure {name} is not a number ({value})")
-    for name, value in figures.items():
-        print_figure(name, value)
+    print_all(figures)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import math
 
 import numpy as np
 
-from .wrdata import MeasureError, print_figure, read_table, run_command
+from .wrdata import MeasureError, print_all, read_table, run_command
 
 POINTS_PER_PERIOD = 64
 SETTLE_PERIODS = 10
@@ -180,11 +180,7 @@ def main(argv):
                             tuple(options.lg_window), options.edges, options.settle_limit, options.after)
     for reason in reasons:
         print(reason)
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"figure {name} is not a number ({value})")
-    for name, value in figures.items():
-        print_figure(name, value)
+    print_all(figures)
 
 
 if __name__ == "__main__":

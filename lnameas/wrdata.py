@@ -115,6 +115,15 @@ def print_figure(name, value):
     print(f"{name} = {round(value, 6) + 0.0:.6f}")
 
 
+def print_all(figures):
+    """Print every figure, or none when one of them is not a number."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"figure {name} is not a number ({value})")
+    for name, value in figures.items():
+        print_figure(name, value)
+
+
 def run_command(function, argv=None):
     """Run a measurement's main; any MeasureError becomes a message and exit 1."""
     try:
